@@ -1,0 +1,88 @@
+* Passive discharge through SD
+
+.include $ROOT/analog/junstim.spice
+.include $ROOT/analog/isink.spice
+.include $ROOT/analog/core.spice
+.include $ROOT/analog/ctrl_buffers.spice
+.include $ROOT/analog/switch_array.spice
+.include $ROOT/build/hv_save_discharge.spice
+
+* vectors the measurements use, beside every HV device net
+.save v(stim) v(ret) v(dl)
+
+* pol = 1: DIS after cathodic-first (stim held at VDD), pol = 0: after anodic-first (ret held)
+.param pol=1
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* reference, 1 uA drawn out of the pin
+Iref iref 0 1u
+Rref iref 0 10G
+
+* DIS pattern through 1 kOhm: current path off, SD on, one high side on
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 vddl 1k
+Ren en 0 1k
+Rph phase 0 1k
+Rm0 ms0 0 1k
+Rm1 ms1 0 1k
+Rm2 ms2 0 1k
+Rn0 n0 vddl 1k
+Rn1 n1 vddl 1k
+Rn2 n2 vddl 1k
+Rn3 n3 vddl 1k
+Vhs1 hs1 0 {vddl*pol}
+Vhs2 hs2 0 {vddl*(1-pol)}
+Rls1 ls1 0 1k
+Rls2 ls2 0 1k
+Rsd sd vddl 1k
+Rdump dump vddl 1k
+
+Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
++ vdd vddl 0 junstim
+
+* electrode, 0.5 V left on the double layer, lifting the free electrode above VDD
+Rl stim dl 10k
+Cdl dl ret 10n
+* faradaic leak of the electrode
+Rf dl ret 10G
+.ic v(stim)={vdd + 0.5*(1-pol)} v(ret)={vdd + 0.5*pol} v(dl)={vdd + 0.5*(1-pol)}
+
+* tighter charge and current tolerances, without which the run stops at slow (timestep too small)
+.options abstol=1e-13 chgtol=1e-16
+
+.control
+set num_threads=1
+set filetype=binary
+let tau_worst = 0
+let failed = 0
+foreach p 1 0
+  alterparam pol=$p
+  reset
+  tran 100n 600u 0 500n
+  let vc = abs(v(ret) - v(dl))
+  let vend = vc[0]/exp(1)
+  let t_e = -1
+  meas tran t_e when vc=vend fall=1
+  if t_e < 0
+    let failed = 1
+  end
+  if t_e > tau_worst
+    let tau_worst = t_e
+  end
+  if $p = 1
+    write hv1.raw
+  else
+    write hv0.raw
+  end
+end
+if failed < 1
+  let tau_us = tau_worst*1e6
+  print tau_us
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+* Electrode excursion above VDD at 1 kOhm + 10 nF
+
+.include $ROOT/analog/isink.spice
+.include $ROOT/analog/core.spice
+.include $ROOT/analog/ctrl_buffers.spice
+.include $ROOT/analog/switch_array.spice
+.include $ROOT/bench/sequencer_cosim.spice
+.include $ROOT/build/hv_save_excursion.spice
+
+* vectors the measurements use, beside every HV device net
+.save v(phase) v(sd) v(mid) v(pol) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vamp)
+
+.param rload=1000 anodic=0
+
+* supplies ramp up from zero over 2 us
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddl vddl 0 PWL(0 0 2u {vddl})
+Vmid mid 0 {vddl/2}
+Vpol pol 0 {anodic}
+
+* reference, 1 uA drawn out of the pin
+Iref iref 0 1u
+Rref iref 0 10G
+
+* trim 16 through 1 kOhm
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 vddl 1k
+
+* 1 MHz clock with rising edges at 0.25 us past each microsecond, 2 ns edges through 1 kOhm;
+* reset released at 3 us, start after the 1024-clock hold-off
+Vclk clk_s 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
+Rclk clk_s clk 1k
+Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl})
+Rrst rst_s rst_n 1k
+Vstart start_s 0 PWL(0 0 1030u 0 1030.002u {vddl} 1031u {vddl} 1031.002u 0)
+Rstart start_s start 1k
+
+Xseq clk rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump vddl 0
++ sequencer_cosim anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
+
+* the channel as in junstim, with the sink current measured between the guard and the bridge
+Xbuf t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
++ t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_b n3_b hs1_b hs2_b ls1_b ls2_b sd_b dump_b
++ vddl 0 ctrl_buffers
+Xsink iref t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_b n3_b sinks ib_rail
++ vdd vddl 0 isink
+Vamp sink sinks 0
+Xsw sink stim ret hs1_b hs2_b ls1_b ls2_b sd_b dump_b ib_rail vdd vddl 0 switch_array
+Cw_sink sink 0 40f
+
+* electrode, current measured in series
+Vel ret rl 0
+Rl rl dl {rload}
+Cdl dl stim 10n
+* faradaic leak of the electrode, which also gives stim a DC path
+Rf dl stim 10G
+
+.control
+set num_threads=1
+set filetype=binary
+tran 50n 1180u 0 200n uic
+write hv.raw
+
+let iel = i(vel)
+let vc = v(dl) - v(stim)
+let isk = i(vamp)
+let vtop = v(stim)
+let polarity = v(pol)
+if polarity[0] < 0.5
+  let vtop = v(ret)
+end
+let vover = vtop - v(vdd)
+let ileak = abs(iel) - isk
+let vhigh1 = v(stim) - v(vdd)
+let vhigh2 = v(ret) - v(vdd)
+
+foreach name t_r1 t_f1 t_r2 t_f2 t_sd t_low
+  let $name = -1
+end
+meas tran t_r1 when v(phase)=v(mid) rise=1 td=10u
+meas tran t_f1 when v(phase)=v(mid) fall=1 td=10u
+meas tran t_r2 when v(phase)=v(mid) rise=2 td=10u
+meas tran t_f2 when v(phase)=v(mid) fall=2 td=10u
+meas tran t_sd when v(sd)=v(mid) rise=1 td=10u
+
+if t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 and t_sd > 0
+  * off high side and SD current while the second phase's electrode is above VDD
+  let t_a = t_r2 + 2u
+  meas tran t_low when vover=0 fall=1 td=$&t_a
+  if t_low < 0
+    let t_low = t_f2
+  end
+  let t_b = t_low - 1u
+  if t_b > t_a
+    meas tran leak avg ileak from=$&t_a to=$&t_b
+    let off_leak_na = abs(leak)*1e9
+    print off_leak_na
+  end
+
+  let t_c = t_sd - 20n
+  meas tran vc_sd find vc at=$&t_c
+  let net_pct = abs(vc_sd)*10e-9/5.25e-9*100
+  meas tran peak1 max vhigh1 from=10u to=1180u
+  meas tran peak2 max vhigh2 from=10u to=1180u
+  let v_peak = peak1
+  if peak2 > peak1
+    let v_peak = peak2
+  end
+  print net_pct v_peak
+end
+.endc
+.end

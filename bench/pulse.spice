@@ -1,0 +1,118 @@
+* Full-scale biphasic pulse, whole channel with its sequencer
+
+.include $ROOT/analog/junstim.spice
+.include $ROOT/analog/isink.spice
+.include $ROOT/analog/core.spice
+.include $ROOT/analog/ctrl_buffers.spice
+.include $ROOT/analog/switch_array.spice
+.include $ROOT/bench/sequencer_cosim.spice
+.include $ROOT/build/hv_save_pulse.spice
+
+* vectors the measurements use, beside every HV device net
+.save v(busy) v(phase) v(sd) v(mid) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
+
+.param rload=10000 anodic=0
+
+* supplies ramp up from zero over 2 us
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddl vddl 0 PWL(0 0 2u {vddl})
+Vmid mid 0 {vddl/2}
+
+* reference, 1 uA drawn out of the pin
+Iref iref 0 1u
+Rref iref 0 10G
+
+* trim 16 through 1 kOhm
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 vddl 1k
+
+* 1 MHz clock with rising edges at 0.25 us past each microsecond, 2 ns edges through 1 kOhm;
+* reset released at 3 us, start after the 1024-clock hold-off
+Vclk clk_s 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
+Rclk clk_s clk 1k
+Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl})
+Rrst rst_s rst_n 1k
+Vstart start_s 0 PWL(0 0 1030u 0 1030.002u {vddl} 1031u {vddl} 1031.002u 0)
+Rstart start_s start 1k
+
+Xseq clk rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump vddl 0
++ sequencer_cosim anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
+
+Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
++ vdd vddl 0 junstim
+
+* electrode, current measured in series
+Vel ret rl 0
+Rl rl dl {rload}
+Cdl dl stim 10n
+* faradaic leak of the electrode, which also gives stim a DC path
+Rf dl stim 10G
+
+.control
+set num_threads=1
+set filetype=binary
+tran 50n 1180u 0 200n uic
+write hv.raw
+
+let iel = i(vel)
+let vc = v(dl) - v(stim)
+let irail = -i(vdd) - i(vddl) - abs(iel)
+let velmin = v(stim)
+let velmin2 = v(ret)
+
+* phase edges and the start of ARM, from the logic levels
+foreach name t_arm t_r1 t_f1 t_r2 t_f2 t_sd t_end
+  let $name = -1
+end
+meas tran t_arm when v(busy)=v(mid) rise=1 td=10u
+meas tran t_end when v(busy)=v(mid) fall=1 td=10u
+meas tran t_r1 when v(phase)=v(mid) rise=1 td=10u
+meas tran t_f1 when v(phase)=v(mid) fall=1 td=10u
+meas tran t_r2 when v(phase)=v(mid) rise=2 td=10u
+meas tran t_f2 when v(phase)=v(mid) fall=2 td=10u
+meas tran t_sd when v(sd)=v(mid) rise=1 td=10u
+
+if t_arm > 0 and t_end > 0 and t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 and t_sd > 0
+  * charge of each phase, split in the middle of the interphase
+  let t_mid = (t_f1 + t_r2)/2
+  let t_a = t_r1 - 1u
+  let t_b = t_sd - 20n
+  meas tran q1 integ iel from=$&t_a to=$&t_mid
+  meas tran q2 integ iel from=$&t_mid to=$&t_b
+  meas tran vc_sd find vc at=$&t_b
+  let q_cath_nc = q1*1e9
+  let q_anod_nc = -q2*1e9
+  let e1 = abs(q_cath_nc/5.25 - 1)*100
+  let e2 = abs(q_anod_nc/5.25 - 1)*100
+  let q_err_pct = e1
+  if e2 > e1
+    let q_err_pct = e2
+  end
+  let net_pct = abs(vc_sd)*10e-9/5.25e-9*100
+
+  * rail current less the electrode current, largest 1 us mean from ARM to the end of DIS
+  let supply_ua = 0
+  let t_w = t_arm
+  while t_w < t_end - 1u
+    let t_w2 = t_w + 1u
+    meas tran iw avg irail from=$&t_w to=$&t_w2
+    if iw*1e6 > supply_ua
+      let supply_ua = iw*1e6
+    end
+    let t_w = t_w2
+  end
+
+  meas tran vmin1 min velmin from=10u to=1180u
+  meas tran vmin2 min velmin2 from=10u to=1180u
+  let v_min = vmin1
+  if vmin2 < vmin1
+    let v_min = vmin2
+  end
+  let t_arm_us = t_arm*1e6
+  print t_arm_us q_cath_nc q_anod_nc q_err_pct net_pct supply_ua v_min
+end
+.endc
+.end

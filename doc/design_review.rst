@@ -1,0 +1,214 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the specification and the
+plan, and who worked concrete cases by hand. A second review read the plan against three more cases,
+and the changes made for those cases were reviewed again, before design work on them, by a reviewer
+who had only the specification and the changed plan. That reviewer checked the running-charge
+arithmetic with small numerical models and ran no circuit simulation.
+
+The first cut of the H-bridge then departed from the reviewed gate levels: the switched n-wells and
+floating references gave way to series high sides. That change was reviewed the same way, but after
+the block's first cut had been built, not before. Its findings are the last table, each with the
+simulation that answers it. The figures in the failing cases are hand estimates unless the last
+column names a run.
+
+Every fix below is in the design. The last column names the row of ``signoff/junstim.toml`` or the
+bench that covers the case. Where that row is not met yet, it stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The full-scale current ran through ARM, IP and the first DIS clock and was dumped to VDD. At
+       typical and full scale the rails then carry about 150 uA with nothing delivered, 68 uA
+       averaged from ARM to DIS, against the 60 uA limit.
+     - serious
+     - M2's source switches take ``mcode AND phase`` (``msw``), so M2 conducts only in CATH and
+       ANOD. M1 keeps both loops closed between phases, a 1 uA keeper holds d2 near its in-phase
+       value, and DUMP carries no stimulus current.
+     - ``supply_current`` (pulse.supply_ua, the largest 1 us mean from ARM to the end of DIS);
+       ``hold_in_phase`` and ``net_charge`` for the cost of switching M2 in.
+   * - 2
+     - The stability bench's operating point had the 10 nF open, so nothing carried the current.
+       Sink, d2 and x fell to 0 V, g and vg3 railed, and the margins described railed amplifiers.
+     - serious
+     - The stb deck shunts the 10 nF with 1 H in series with a source at the double-layer
+       voltage, and prints margins only when its operating-point check holds.
+     - ``phase_margin_av``, ``phase_margin_zm``; the control row ``stb_control`` runs the plain
+       10 nF and must fail the check.
+   * - 3
+     - At 3.6 V the on high-side gates at 0 V, the off low-side gates with drains at VDD and the
+       cross-coupled shifters saw 3.6 V, above the 3.0 V the HV model cards allow.
+     - serious
+     - Gate swings limited to 3.0 V per device pair (superseded by the gate levels of case 9 and
+       cases 10 to 12).
+     - ``pulse_hv_vmax`` at every corner.
+   * - 4
+     - In the second phase the sink-side electrode rises up to 0.525 V above VDD. With the off
+       high-side gate at VDD, HS and SD leak 0.15 to 0.9 uA. The 8-bit widths allowed 255 us at
+       full scale.
+     - serious
+     - Off gates of HS1, HS2 and SD come from their switched wells. A start is refused when one
+       phase would exceed 5250 (5.25 nC). DIS keeps the last phase's high-side pattern.
+     - ``excursion_off_leak``, ``excursion_v_peak``, ``excursion_net_charge`` at 1 kOhm + 10 nF;
+       the logic bench accepts 5250 and refuses the next reachable charge above it.
+   * - 5
+     - The bridge swapped while LS2 already carried the current, pulling both electrodes towards
+       -0.5 V within the 5 ns gap, and the two phases began on different switch edges.
+     - serious
+     - The bridge changes only while ``phase`` is low, half a clock from any phase edge, and the
+       ``phase`` edges alone start and end both phases.
+     - ``pulse_v_min``; the logic bench's edge-by-edge switch table.
+   * - 6
+     - The untrimmed 3-sigma row cannot be judged from one run.
+     - minor
+     - None in the design. The row is judged over 30 fixed-seed samples at the slow corner.
+     - ``full_scale_untrimmed_3sigma``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - The start rule bounded each phase alone. At 3.6 V, 10 kOhm + 10 nF, code 105 and widths
+       50/1/1 with start repeated from IDLE, every pulse leaves 5.1 nC, and by the fourth pulse
+       the return electrode reaches about 5.6 V when the bridge reverses.
+     - serious
+     - The sequencer keeps a signed running charge of the double layer, credits only the decay
+       that the slowest load guarantees while SD is on, and refuses a start that would take it
+       beyond 5250 after either phase.
+     - The logic bench's running-charge case (``logic_bench``).
+   * - 8
+     - Every bias stopped with ``en`` low, yet SD and the high sides must be driven in DIS and
+       IDLE, and no figure showed that the electrodes discharge.
+     - serious
+     - ``en`` stops only the copies that feed the current path. P_ref and the 1 uA copy for the
+       gate rails (``ib_rail``) run whenever I_ref is present.
+     - ``discharge_tau`` (discharge bench, both polarities); the block 1 bench prints ib_rail with
+       ``en`` low.
+   * - 9
+     - In IDLE at 3.6 V the off low-side gates at 0 V face electrodes at 3.6 V, and at 3.0 V the
+       high-side shifter of the second phase spans 3.525 V.
+     - serious
+     - Off low-side and DUMP gates sit at vgl = VDD - V_stack. Each PMOS switch gate swings
+       within its own well's domain (see the last table for the high sides as built).
+     - ``pulse_hv_vmax``, ``discharge_hv_vmax``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Cathodic-first at 3.6 V and VDDL 1.08 V: after the swap ret is at 4.125 V, and a
+       high-side shifter cascode with its gate at VDDL sees 3.045 V from drain to gate.
+     - serious
+     - Planned: two cascodes per branch. As built: the floating shifters' cascodes have their
+       gates at vgh (about 2.7 V), so a 4.125 V top rail leaves them 1.4 V from drain to gate.
+     - ``pulse_hv_vmax``.
+   * - 11
+     - Bias sinks hanging from a switched top rail draw their current through the electrode while
+       it is above VDD: 0.4 uA for 40 us is 16 pC, 0.31 % at 1 kOhm.
+     - serious
+     - Planned: flying references. As built: no bias hangs from an electrode; the shifters whose
+       top rail is an electrode draw only their switching current from it.
+     - ``excursion_net_charge`` at 1 kOhm + 10 nF.
+   * - 12
+     - An inverter of PMOS devices after the clamped shifter stops one more threshold above the
+       low rail, leaving the high-side switch with about 0.9 V of gate drive.
+     - serious
+     - The shifter outputs drive the switch gates directly. The switch's on level is one PMOS
+       threshold above vgl.
+     - ``discharge_tau``; the block 5 bench's on-drive figure.
+   * - 13
+     - A decay credit rounded up removes 1 pC a clock below 256 pC, faster than the load can.
+       Pumped small pulses followed by a full phase reach 0.540 V on 10 nF.
+     - minor
+     - Q carries 8 fractional bits and the credit rounds down.
+     - The logic bench's running-charge case.
+   * - 14
+     - A reset at the end of a full CATH clears Q but not the electrode. An immediate start takes
+       the double layer to 1.04 V.
+     - serious
+     - After reset the sequencer refuses every start for 1024 clocks while SD discharges the
+       electrode.
+     - The logic bench's reset cases.
+   * - 15
+     - A discharge check run in IDLE has both high sides in parallel with SD, so it does not show
+       the DIS path, which has SD alone.
+     - minor
+     - The discharge bench holds DIS for both polarities.
+     - ``discharge_tau``.
+   * - 16
+     - The anodic-first mirror of case 10 was not worked.
+     - minor
+     - The same fix applies to both sides.
+     - ``excursion_*`` and ``discharge_*`` run both polarities.
+
+Review of the high sides as built
+---------------------------------
+
+The switched n-wells of the changed plan followed a lift of the electrode only once it exceeded a
+threshold, so a 0.525 V lift was missed and the off high side conducted at the swap (8 to 18 pC in
+the block bench). Each high side is now two HV PMOS in series, a VDD half in a VDD well and an
+electrode half in a well tied to its electrode, and SD is one half in each electrode's well. Every
+PMOS gate is driven from a shifter whose top rail is that device's well and whose low level is one
+clamped threshold above vgl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - 17
+     - At the swap before the second phase, nothing orders the high-side shifters, so the turning-on
+       high side may conduct before the other is off. With 0.525 V on the double layer and 500 Ohm
+       per high side, 10 to 20 ns of overlap costs 2.6 to 5.25 pC at 1 kOhm.
+     - serious
+     - None yet. The block bench measured under 0.15 pC moved at the swap. The whole channel at
+       1 kOhm decides.
+     - ``excursion_net_charge`` at 1 kOhm + 10 nF, both polarities.
+   * - 18
+     - The vgh shunt, long HV NMOS diodes at 2 uA, runs far above its zero-TC current, so vgh could
+       rise towards 3.0 V at 85 C.
+     - serious
+     - Simulated vgh is 2.69, 2.66 and 2.73 V at tt, slow and fast. At the crossing ss, 85 C, which
+       is not a signed-off corner, the block bench gave 3.0 V. That crossing is open.
+     - ``pulse_hv_vmax`` and ``discharge_hv_vmax`` at the three corners; the crossing runs before
+       the corners close.
+   * - 19
+     - With the clamp's well at the top rail, body effect raises its threshold to about 1.15 V and
+       leaves the high sides about 0.2 V of overdrive at 0 C.
+     - serious
+     - The clamps' wells are tied to their own sources, so there is no body effect. The block bench
+       measured at least 1.71 V of gate drive on the high sides at slow.
+     - Block bench ``bridge`` (hs_vsg_min).

@@ -1,0 +1,264 @@
+// Biphasic pulse sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       anodic_first,
+    input  logic [3:0] ncode,
+    input  logic [2:0] mcode,
+    input  logic [7:0] t_cath,
+    input  logic [7:0] t_ip,
+    input  logic [7:0] t_anod,
+    input  logic [7:0] t_dis,
+    output logic       busy,
+    output logic       refused,
+    output logic       en,
+    output logic       phase,
+    output logic [2:0] msw,
+    output logic [3:0] nsw,
+    output logic       hs1,
+    output logic       hs2,
+    output logic       ls1,
+    output logic       ls2,
+    output logic       sd,
+    output logic       dump
+);
+
+    localparam int CHARGE_LIMIT = 5250;
+    localparam int ARM_CLOCKS = 16;
+    localparam int HOLDOFF_CLOCKS = 1024;
+
+    typedef enum logic [2:0] {
+        IDLE   = 3'd0,
+        ARM    = 3'd1,
+        FIRST  = 3'd2,
+        IP     = 3'd3,
+        SECOND = 3'd4,
+        DIS    = 3'd5
+    } state_t;
+
+    state_t state;
+    state_t state_next;
+    state_t upcoming;
+    logic [7:0] remaining;
+    logic [7:0] remaining_next;
+    logic last;
+
+    // Pulse settings registered at start
+    logic        anodic_reg;
+    logic [2:0]  mcode_reg;
+    logic [3:0]  ncode_reg;
+    logic [7:0]  t_first_reg;
+    logic [7:0]  t_ip_reg;
+    logic [7:0]  t_second_reg;
+    logic [7:0]  t_dis_reg;
+    logic [12:0] q_first_reg;
+    logic [12:0] q_second_reg;
+
+    // Running charge in units of 1/256 of 1 uA for one clock (cathodic positive).
+    // Every accepted phase leaves |Q| below 5251 units (the start test rounds the
+    // magnitude up, so the true value is within one unit of the tested one) and the
+    // decay credit never grows |Q|, so 5251 * 256 < 2**21 fits 22 bits signed.
+    logic signed [21:0] charge;
+    logic signed [21:0] charge_next;
+    logic        [20:0] charge_magnitude;
+    logic        [20:0] decay_credit;
+
+    logic [9:0] holdoff_count;
+    logic       holdoff_done;
+
+    // Charge of the requested pulse
+    logic [6:0]  q;
+    logic [14:0] q_cath;
+    logic [14:0] q_anod;
+    logic [14:0] q_first;
+    logic [14:0] q_second;
+    logic [12:0] units_up;
+    logic signed [17:0] charge_units;
+    logic signed [17:0] after_first;
+    logic signed [17:0] after_second;
+    logic refuse;
+    logic accept;
+
+    assign q = mcode * ncode;
+    assign q_cath = q * t_cath;
+    assign q_anod = q * t_anod;
+    assign q_first = anodic_first ? q_anod : q_cath;
+    assign q_second = anodic_first ? q_cath : q_anod;
+
+    // Round the magnitude of Q up to whole units for the start test
+    assign charge_magnitude = charge < 22'sd0 ? 21'(-charge) : 21'(charge);
+    assign units_up = 13'((charge_magnitude + 21'd255) >> 8);
+    assign charge_units = charge < 22'sd0
+        ? -$signed({5'd0, units_up})
+        : $signed({5'd0, units_up});
+
+    assign after_first = anodic_first
+        ? charge_units - $signed({3'd0, q_first})
+        : charge_units + $signed({3'd0, q_first});
+    assign after_second = anodic_first
+        ? after_first + $signed({3'd0, q_second})
+        : after_first - $signed({3'd0, q_second});
+
+    assign refuse = !holdoff_done
+        || t_cath == 8'd0 || t_anod == 8'd0
+        || q_cath > CHARGE_LIMIT || q_anod > CHARGE_LIMIT
+        || after_first > CHARGE_LIMIT || after_first < -CHARGE_LIMIT
+        || after_second > CHARGE_LIMIT || after_second < -CHARGE_LIMIT;
+
+    assign accept = state == IDLE && start && !refuse;
+
+    // Sequence the states
+    assign last = remaining == 8'd0;
+
+    always_comb begin
+        upcoming = state;
+        if (last) begin
+            case (state)
+                ARM:     upcoming = FIRST;
+                FIRST:   upcoming = IP;
+                IP:      upcoming = SECOND;
+                SECOND:  if (t_dis_reg != 8'd0) upcoming = DIS;
+                         else upcoming = IDLE;
+                DIS:     upcoming = IDLE;
+                default: upcoming = IDLE;
+            endcase
+        end
+    end
+
+    always_comb begin
+        state_next = upcoming;
+        if (state == IDLE && accept) state_next = ARM;
+
+        remaining_next = remaining - 8'd1;
+        if (state_next != state) begin
+            case (state_next)
+                ARM:     remaining_next = 8'(ARM_CLOCKS - 1);
+                FIRST:   remaining_next = t_first_reg - 8'd1;
+                IP:      remaining_next = t_ip_reg == 8'd0 ? 8'd0 : t_ip_reg - 8'd1;
+                SECOND:  remaining_next = t_second_reg - 8'd1;
+                DIS:     remaining_next = t_dis_reg - 8'd1;
+                default: remaining_next = 8'd0;
+            endcase
+        end else if (state == IDLE) begin
+            remaining_next = 8'd0;
+        end
+    end
+
+    // Book each phase at its end and credit the decay while SD is on.
+    // Below one unit the credit is held at one LSB per clock, because the floor
+    // alone stalls there and would block a full-charge start for good.
+    assign decay_credit = (charge_magnitude >> 8) == 21'd0 && charge != 22'sd0
+        ? 21'd1 : charge_magnitude >> 8;
+
+    always_comb begin
+        charge_next = charge;
+        if (state == FIRST && last) begin
+            charge_next = anodic_reg
+                ? charge - $signed({1'b0, q_first_reg, 8'd0})
+                : charge + $signed({1'b0, q_first_reg, 8'd0});
+        end else if (state == SECOND && last) begin
+            charge_next = anodic_reg
+                ? charge + $signed({1'b0, q_second_reg, 8'd0})
+                : charge - $signed({1'b0, q_second_reg, 8'd0});
+        end else if (state == IDLE || state == DIS) begin
+            charge_next = charge < 22'sd0
+                ? charge + $signed({1'b0, decay_credit})
+                : charge - $signed({1'b0, decay_credit});
+        end
+    end
+
+    // Rising-edge registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            remaining     <= 8'd0;
+            charge        <= 22'sd0;
+            holdoff_count <= 10'd0;
+            holdoff_done  <= 1'b0;
+            refused       <= 1'b0;
+            busy          <= 1'b0;
+            en            <= 1'b0;
+            phase         <= 1'b0;
+            msw           <= 3'd0;
+            anodic_reg    <= 1'b0;
+            mcode_reg     <= 3'd0;
+            ncode_reg     <= 4'd0;
+            t_first_reg   <= 8'd0;
+            t_ip_reg      <= 8'd0;
+            t_second_reg  <= 8'd0;
+            t_dis_reg     <= 8'd0;
+            q_first_reg   <= 13'd0;
+            q_second_reg  <= 13'd0;
+        end else begin
+            state     <= state_next;
+            remaining <= remaining_next;
+            charge    <= charge_next;
+
+            if (!holdoff_done) begin
+                holdoff_count <= holdoff_count + 10'd1;
+                holdoff_done  <= holdoff_count == 10'(HOLDOFF_CLOCKS - 1);
+            end
+
+            refused <= state == IDLE && start && refuse;
+            busy    <= state_next != IDLE;
+            en      <= state_next != IDLE && state_next != DIS;
+            phase   <= state_next == FIRST || state_next == SECOND;
+            msw     <= state_next == FIRST || state_next == SECOND ? mcode_reg : 3'd0;
+
+            if (accept) begin
+                anodic_reg   <= anodic_first;
+                mcode_reg    <= mcode;
+                ncode_reg    <= ncode;
+                t_first_reg  <= anodic_first ? t_anod : t_cath;
+                t_ip_reg     <= t_ip;
+                t_second_reg <= anodic_first ? t_cath : t_anod;
+                t_dis_reg    <= t_dis;
+                q_first_reg  <= 13'(q_first);
+                q_second_reg <= 13'(q_second);
+            end
+        end
+    end
+
+    assign nsw = ncode_reg;
+
+    // Bridge pattern of the state the next rising edge enters, in cathodic-first
+    // terms (a = electrode side driven first, b = the other side)
+    logic hs_a, hs_b, ls_a, ls_b, sd_pattern;
+
+    always_comb begin
+        {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b11001;
+        case (upcoming)
+            ARM:     {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b01000;
+            FIRST:   {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b01100;
+            IP:      {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b01000;
+            SECOND:  {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b10010;
+            DIS:     {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b10001;
+            default: {hs_a, hs_b, ls_a, ls_b, sd_pattern} = 5'b11001;
+        endcase
+    end
+
+    // Move the bridge half a clock ahead of the state, and only while no current
+    // flows, so the low side never switches under current
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hs1  <= 1'b1;
+            hs2  <= 1'b1;
+            ls1  <= 1'b0;
+            ls2  <= 1'b0;
+            sd   <= 1'b1;
+            dump <= 1'b1;
+        end else if (!phase) begin
+            hs1  <= anodic_reg ? hs_b : hs_a;
+            hs2  <= anodic_reg ? hs_a : hs_b;
+            ls1  <= anodic_reg ? ls_b : ls_a;
+            ls2  <= anodic_reg ? ls_a : ls_b;
+            sd   <= sd_pattern;
+            dump <= !ls_a && !ls_b;
+        end
+    end
+
+endmodule

@@ -1,0 +1,94 @@
+"""Tests of the trim measurement and search."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import trim  # noqa: E402
+
+UNIT_A = 1e-6
+
+
+def sink_current(gain_pct):
+    """Full-scale current of a channel whose untrimmed gain is off by gain_pct, as a function of code."""
+    def measure(code):
+        return trim.FULL_SCALE_A * (1 + gain_pct / 100) * (0.84 + 0.01 * code)
+    return measure
+
+
+def test_read_figure_known_value():
+    text = "No. of Data Rows : 1\nisink = 1.049816e-04\n"
+    assert trim.read_figure(text, "isink") == pytest.approx(104.9816e-6, rel=1e-9)
+
+
+def test_read_figure_takes_last_print():
+    text = "isink = 1.0e-04\nisink = 2.0e-04\n"
+    assert trim.read_figure(text, "isink") == pytest.approx(2.0e-4)
+
+
+def test_read_figure_missing_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.read_figure("Error: no such vector isink\n", "isink")
+
+
+def test_read_figure_garbled_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.read_figure("isink = 1.04e-0x4\n", "isink")
+
+
+def test_read_figure_not_finite_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.read_figure("isink = nan\n", "isink")
+
+
+def test_error_pct_sign_and_scale():
+    assert trim.error_pct(107.1e-6) == pytest.approx(2.0)
+    assert trim.error_pct(102.9e-6) == pytest.approx(-2.0)
+    assert trim.error_pct(52.5e-6) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("gain_pct, code", [(0, 16), (5, 11), (-5, 21), (10, 7), (-12, 30)])
+def test_search_finds_nearest_code(gain_pct, code):
+    assert trim.search_code(sink_current(gain_pct)) == code
+
+
+def test_search_clips_at_the_ends():
+    assert trim.search_code(sink_current(30)) == 0
+    assert trim.search_code(sink_current(-30)) == 31
+
+
+def test_search_picks_nearer_of_two_codes_both_orders():
+    # code 9 lies 0.2 uA under the target and code 10 lies 0.7 uA over it: pick 9
+    below = {9: trim.FULL_SCALE_A - 0.2 * UNIT_A, 10: trim.FULL_SCALE_A + 0.7 * UNIT_A}
+    # code 9 lies 0.7 uA under the target and code 10 lies 0.2 uA over it: pick 10
+    above = {9: trim.FULL_SCALE_A - 0.7 * UNIT_A, 10: trim.FULL_SCALE_A + 0.2 * UNIT_A}
+    for table, expected in ((below, 9), (above, 10)):
+        def measure(code, table=table):
+            if code in table:
+                return table[code]
+            return trim.FULL_SCALE_A + (code - 9.5) * UNIT_A
+        assert trim.search_code(measure) == expected
+
+
+def test_search_rejects_a_failed_measurement():
+    def measure(code):
+        raise trim.MeasurementError("isink: not printed")
+    with pytest.raises(trim.MeasurementError):
+        trim.search_code(measure)
+
+
+def test_deck_sets_trim_pins():
+    text = trim.deck(0b10110, "header.spice", "cells.spice", 27, 3.3, 1.2)
+    assert "Rt0 t0 0 1k" in text
+    assert "Rt1 t1 vddl 1k" in text
+    assert "Rt2 t2 vddl 1k" in text
+    assert "Rt3 t3 0 1k" in text
+    assert "Rt4 t4 vddl 1k" in text
+    assert ".temp 27" in text and ".param vdd=3.3" in text
+
+
+def test_simulate_fails_on_garbled_deck(tmp_path):
+    with pytest.raises(trim.MeasurementError):
+        trim.simulate("* garbled\nXbad 1 2 nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, "bad")

@@ -1,0 +1,154 @@
+"""Trim search for the full-scale current."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+FULL_SCALE_A = 105e-6
+TRIM_BITS = 5
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TRIM_VDDL = 1.2
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasurementError(RuntimeError):
+    """A simulation gave no usable figure."""
+
+
+def read_figure(text, name):
+    """Return the last value printed as 'name = value'; fail if it is missing or not a number."""
+    value = None
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() == name.lower():
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise MeasurementError(f"{name}: unreadable value {match.group(2)!r}") from error
+    if value is None:
+        raise MeasurementError(f"{name}: not printed")
+    if value != value or value in (float("inf"), float("-inf")):
+        raise MeasurementError(f"{name}: not finite")
+    return value
+
+
+def error_pct(current_a, target_a=FULL_SCALE_A):
+    """Signed full-scale error in percent."""
+    return (current_a / target_a - 1.0) * 100.0
+
+
+def search_code(measure, target_a=FULL_SCALE_A, bits=TRIM_BITS):
+    """Binary-search the trim code; the current must rise with the code.
+
+    Settles the bits from the most significant down, keeping each one while the current stays at
+    or below the target, then takes whichever of that code and the next is nearer the target
+    (the lower one on a tie).
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if measure(trial) <= target_a:
+            code = trial
+    if code == (1 << bits) - 1:
+        return code
+    below = abs(measure(code) - target_a)
+    above = abs(measure(code + 1) - target_a)
+    return code + 1 if above < below else code
+
+
+def deck(code, header, netlist, temp=None, vdd=None, vddl=None):
+    """A DC deck of the current sink at full scale with the sink held at 1.5 V."""
+    lines = [
+        "* full-scale current at one trim code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'analog' / 'isink.spice'}",
+        f".include {ROOT / 'analog' / 'core.spice'}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if vddl is not None:
+        lines.append(f".param vddl={vddl}")
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Vddl vddl 0 {vddl}",
+        "Iref iref 0 1u",
+        "Rref iref 0 10G",
+    ]
+    for bit in range(TRIM_BITS):
+        level = "vddl" if code >> bit & 1 else "0"
+        lines.append(f"Rt{bit} t{bit} {level} 1k")
+    for pin in ("en", "phase", "ms0", "ms1", "ms2", "n0", "n1", "n2", "n3"):
+        lines.append(f"R{pin} {pin} vddl 1k")
+    lines += [
+        "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vdd vddl 0 isink",
+        "XPR ib_rail ib_rail vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "Vsink sink 0 1.5",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let isink = -i(vsink)",
+        "print isink",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(text, folder, name):
+    """Run one ngspice deck in folder and return its output; fail on any error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    output = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
+        raise MeasurementError(f"ngspice failed on {name}, see {name}.log")
+    return output
+
+
+def bench():
+    """The signoff command bench: trim at 27 C and 3.3 V, then measure at the run's corner."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    os.environ["PDK"] = "ihp-sg13g2"
+
+    def measure(code):
+        text = deck(code, header, netlist, TRIM_TEMP, TRIM_VDD, TRIM_VDDL)
+        current = read_figure(simulate(text, folder, f"trim_{code:02d}"), "isink")
+        print(f"trim code {code:2d}: {current * 1e6:.3f} uA", flush=True)
+        return current
+
+    code = search_code(measure)
+    final = read_figure(simulate(deck(code, header, netlist), folder, "corner"), "isink")
+    print(f"code = {code}")
+    print(f"fs_err_pct = {error_pct(final):.4f}")
+
+
+def main(argv):
+    if argv[1:] == ["bench"]:
+        bench()
+        return 0
+    print("usage: trim.py bench", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
