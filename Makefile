@@ -22,6 +22,7 @@ pytest:
 	python3 -m pytest -q tests
 
 pulse: build
+	python3 -m pip install -q --no-cache-dir numpy matplotlib
 	signoff sim $(CONFIG) pulse --corner tt
 	python3 tools/pulse_report.py build/signoff/junstim.sim.pulse/spec/pulse/tt doc/pulse.png
 
@@ -29,7 +30,9 @@ trim:
 	signoff sim $(CONFIG) trim --corner tt
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || exit 1; \
+	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
