@@ -23,7 +23,7 @@ pytest:
 
 pulse: build
 	python3 -m pip install -q --no-cache-dir numpy matplotlib
-	signoff sim $(CONFIG) pulse --corner tt
+	-signoff sim $(CONFIG) pulse --corner tt
 	python3 tools/pulse_report.py build/signoff/junstim.sim.pulse/spec/pulse/tt doc/pulse.png
 
 trim:

@@ -40,7 +40,43 @@ output M2, and the error-current amplifier Z_m sets M1's current, so the output 
 
 ## Results
 
-RESULTS_TABLE
+Every figure is a schematic simulation with estimated wire loads, from one run of `bash .ci/run` on
+a clean clone (`signoff run signoff/junstim.toml`, its report in build/signoff/junstim/). No layout
+is drawn yet and no figure comes from a model. The worst corner is given, with the range over the
+corners and runs in parentheses. The last line of that run was SIGNOFF OPEN: every row that is not
+met stands in signoff/pending with its reason.
+
+| row | limit | worst (range) | status |
+| --- | --- | --- | --- |
+| full scale after one trim, every corner, 0 and 85 C, both supplies, 5 mismatch samples | ±4 % | +0.85 % (-0.49 to +0.85 %) | met |
+| untrimmed full scale, 3 sigma of 30 samples, slow, 3.0 V | 12 % | 2.77 % | met |
+| current held through a 50 us phase, 10 samples, slow | 1 % | 0.025 % | met |
+| output resistance, sink 0.3 to 2.5 V | 4 MOhm | 5.1 MOhm at fast (5.1 to 9.4) | met |
+| output resistance, sink 0.2 to 2.5 V (stretch) | 4 MOhm | 0.59 MOhm at fast (0.59 to 1.85) | missed |
+| net charge, 10 kOhm + 10 nF, 50/10/50 us | 0.1 % | 0.0101 % (0.0097 to 0.0101) | met, stretch 0.03 % met |
+| worst phase charge, whole channel with its sequencer, tt | 2 % | 0.18 % | met |
+| worst phase charge, every corner | 4 % | 0.23 % at fast | met |
+| supply current less the stimulus, tt, full scale | 60 uA | 59.8 uA | met |
+| phase margin, A_v loop, codes 1 to 105, 1 and 10 kOhm | 55 deg | 68 deg at fast (68 to 73) | met |
+| phase margin, Z_m loop, codes 1 to 105, 1 and 10 kOhm | 55 deg | 59 deg at slow (59 to 122) | met |
+| start-up, enable to 1 % of final | 12 us | 13.0 us at slow, n = 1 (3.7 to 13.0) | missed, pending |
+| model against transistors | 1 % | no model yet | pending |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | met |
+| sequencer flow: slack and routing | 0 ns, 0 | flow not run yet | pending |
+| lowest electrode voltage (own row) | 0 V | 0.86 V at slow | met |
+| largest HV terminal pair, pulse, excursion, discharge (own rows) | 3.0 V | 3.60 V at fast (3.00 to 3.60) | missed, pending |
+| off high side and SD current, electrode above VDD, 1 kOhm (own row) | 10 nA | 3.96 nA at fast | met |
+| electrode peak above VDD, 1 kOhm (own row) | 0.53 V | 0.554 V at tt | missed, pending |
+| net charge at 1 kOhm + 10 nF, both polarities (own row) | 0.1 % | 0.0101 % | met |
+| passive discharge time constant in DIS (own row) | 200 us | 108 us at slow (103 to 108) | met |
+| stability control case with the plain 10 nF (own row) | check fails | fails | met |
+
+The largest HV terminal pair misses because bias copies in the current sink hold about VDD across
+one device while `en` is low; the bridge itself stays at or below 2.92 V in its block bench. The
+run took 862 s of wall time on 8 cores. The block benches under bench/blocks/ carry no row, so
+`signoff run` leaves them out; run them with `signoff sim signoff/junstim.toml BENCH --corner tt`.
+`signoff run` noted that the settle and discharge benches found their operating point only through
+ngspice's transient fallback.
 
 ## Ports
 
@@ -82,3 +118,6 @@ signoff/, which prints the pending list at the end):
 typical.
 
 ![Full-scale pulse](doc/pulse.png)
+
+Electrode current and voltages of the full-scale pulse: bench pulse at tt, schematic, made by
+`make pulse` (5.2596 nC cathodic, 5.2591 nC anodic, net charge 0.0097 % of 5.25 nC).

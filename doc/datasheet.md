@@ -54,7 +54,39 @@ corner and mismatch sample before it measures at the run's corner.
 
 ## Characteristics
 
-DATASHEET_TABLE
+Schematic simulations with estimated wire loads, at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V,
+0 C) and fast (ff, 3.6 V, 85 C), from the CI run of `signoff run signoff/junstim.toml`; a figure
+marked (sim) comes from `signoff sim` of that bench at tt without mismatch, run while designing.
+Minimum and maximum are over those corners and the runs of each bench.
+
+| parameter | condition | min | typ (tt) | max | unit | bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| full-scale current | mcode 7, ncode 15, trim 16, sink at 1.5 V | | 105.02 (sim) | | uA | fs |
+| trim range | I_t against I_ref at k = 0 and k = 31 | | 0.843 and 1.154 (sim) | | | block1 |
+| untrimmed full-scale error, 3 sigma | slow, 3.0 V, 30 samples | | | 2.77 | % | fs |
+| trimmed full-scale error | one trim at 27 C, 3.3 V; 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V, 5 samples | -0.49 | | +0.85 | % | trim |
+| output resistance | sink 0.3 to 2.5 V, full scale | 5.1 | 5.9 | | MOhm | rout |
+| output resistance | sink 0.2 to 2.5 V, full scale | 0.59 | 1.1 | | MOhm | rout |
+| current held in a 50 us phase | 10 kOhm + 10 nF, slow, 10 samples | | | 0.025 | % | settle |
+| phase charge error | full scale, 50/10/50 us, 10 kOhm + 10 nF | 0.18 | 0.18 | 0.23 | % | pulse |
+| net charge before discharge | same pulse | 0.0097 | 0.0097 | 0.0101 | % of 5.25 nC | pulse |
+| net charge before discharge | 1 kOhm + 10 nF, both polarities | 0.0065 | | 0.0101 | % of 5.25 nC | excursion |
+| lowest electrode voltage | full-scale pulse, 10 kOhm | 0.86 | 0.97 | | V | pulse |
+| electrode peak above VDD | 1 kOhm + 10 nF | 0.550 | | 0.554 | V | excursion |
+| off high side and SD current | electrode above VDD, 1 kOhm | | 0.37 | 3.96 | nA | excursion |
+| supply current less the stimulus | full scale, ARM to end of DIS, largest 1 us mean | | 59.8 | | uA | pulse |
+| phase margin, A_v loop | codes 1 to 105, 1 and 10 kOhm | 68 | 70 | | deg | stb |
+| phase margin, Z_m loop | codes 1 to 105, 1 and 10 kOhm | 59 | 75 | | deg | stb |
+| start-up, enable to 1 % | codes 1, 7, 15 and 105 | 3.7 | 4.1 to 11.1 | 13.0 | us | startup |
+| passive discharge time constant | DIS, 10 kOhm + 10 nF, both polarities | 103 | 103 | 108 | us | discharge |
+| largest HV terminal pair | IDLE through the pulse and DIS | 3.00 | 3.30 | 3.60 | V | pulse |
+
+The start-up time of the n = 1 codes at slow, the electrode peak at 1 kOhm and the largest HV
+terminal pair are not met yet. They stand in signoff/pending with their causes, and doc/failures.md
+has the attempts. The largest pair comes from bias copies in the current sink while `en` is low;
+the bridge keeps its own devices at or below 2.92 V (bench bridge, tt, slow and fast, run while it
+was designed). ngspice gives no noise in transient, and no noise figure is given here.
+
 
 ## Area
 

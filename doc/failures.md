@@ -50,3 +50,42 @@ simulations at the corner named.
 2. The decay credit floor(|Q|/256) stops at |Q| below 1 pC, so Q never returns to zero and a full
    start in the same direction would be refused forever. Fix: while Q is not zero the credit is at
    least one LSB (1/256 pC) a clock.
+
+## Start-up at code 1 (startup, row startup)
+
+1. With 2 pF on y and a 22 kOhm nulling resistor, code 1 (m = 1, n = 1) settled in 12.3 us at tt and
+   17.9 us at slow. After the Z_m changes for stability (3 pF, 33 kOhm, 6 uA follower) the CI run
+   gives 10.9 to 11.1 us at tt but 12.8 and 13.0 us at slow for the n = 1 codes, against 12 us;
+   every other case takes 3.7 to 8.6 us. Cause: with n = 1 only 1 uA of fold current moves y against
+   the capacitance that the Z_m margin needs. Not fixed yet; the next attempt is a start-up boost of
+   the fold current while the loop settles. The row is on the pending list.
+
+## HV terminal pairs while en is low (rows pulse_hv_vmax, discharge_hv_vmax, excursion_hv_vmax)
+
+1. The pulse bench read 3.00 V at slow, 3.30 V at tt and 3.60 V at fast. Cause: when en stops the bias of A_v, Z_m
+   and out_guard, each PMOS feed into an NMOS diode, and the Z_m follower, is left off with about
+   VDD across it. The bridge itself stays at or below 2.92 V. Not fixed yet; the planned fix is a
+   cascode biased from vgl on each such copy. The rows are on the pending list.
+
+## Electrode peak above VDD (excursion, row excursion_v_peak)
+
+1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against the 0.53 V the plan
+   allows. The double layer holds 0.526 V; the rest is a kick at the bridge swap. Not analysed
+   yet; the row is on the pending list.
+
+## Bench failures
+
+1. The stb deck's operating point put the bridge's level-shifter latches in the wrong state, with
+   the low side off and the current source railed. Cause: a DC operating point picks either state
+   of a latch. Fix: the stb deck loads the loops with the bridge's switches and gate rails, their
+   gates held at the levels the drivers give in CATH, so no latch is left to resolve.
+2. With the plain 10 nF, the stb control case still held the full sink current, because DUMP
+   conducted once sink fell below its off level. Cause: the check looked at the sink current only.
+   Fix: the check requires the full current in the electrode itself.
+3. The whole-channel benches could not find an operating point (timestep too small in the
+   transient operating point). Fix: they power up from zero, with both supplies ramped over 2 us and
+   the transient started with uic, and the electrode model carries a 10 GOhm faradaic leak that gives
+   stim a DC path.
+4. With abstol = 1e-13 and chgtol = 1e-16 set for every bench, the excursion deck stopped at the
+   start of ARM on its sink ammeter; without them the discharge deck stopped at slow. Fix: only the
+   discharge deck sets them.
