@@ -73,7 +73,7 @@ met stands in signoff/pending with its reason.
 
 The largest HV terminal pair misses because bias copies in the current sink hold about VDD across
 one device while `en` is low; the bridge itself stays at or below 2.92 V in its block bench. The
-run took 862 s of wall time on 8 cores. The block benches under bench/blocks/ carry no row, so
+run took 802 s of wall time on 8 cores. The block benches under bench/blocks/ carry no row, so
 `signoff run` leaves them out; run them with `signoff sim signoff/junstim.toml BENCH --corner tt`.
 `signoff run` noted that the settle and discharge benches found their operating point only through
 ngspice's transient fallback.
