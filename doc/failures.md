@@ -62,8 +62,8 @@ simulations at the corner named.
 
 ## HV terminal pairs while en is low (rows pulse_hv_vmax, discharge_hv_vmax, excursion_hv_vmax)
 
-1. The pulse bench read 3.00 V at slow, 3.30 V at tt and 3.60 V at fast. Cause: when en stops the bias of A_v, Z_m
-   and out_guard, each PMOS feed into an NMOS diode, and the Z_m follower, is left off with about
+1. The pulse bench read 3.00 V at slow, 3.30 V at tt and 3.60 V at fast. Cause: when en stops the
+   bias of A_v, Z_m and out_guard, each PMOS feed into an NMOS diode, and the Z_m follower, is left off with about
    VDD across it. The bridge itself stays at or below 2.92 V. Not fixed yet; the planned fix is a
    cascode biased from vgl on each such copy. The rows are on the pending list.
 
