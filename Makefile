@@ -2,11 +2,11 @@
 
 CONFIG := signoff/junstim.toml
 
-.PHONY: all build logic pytest pulse trim signoff test clean
+.PHONY: all build logic pytest pulse trim crossings signoff test clean
 
 all: build
 
-HV_BENCHES := pulse excursion discharge
+HV_BENCHES := pulse excursion discharge startup
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice)
 	$(MAKE) -C logic cosim
@@ -28,6 +28,9 @@ pulse: build
 
 trim:
 	signoff sim $(CONFIG) trim --corner tt
+
+crossings: build
+	python3 tools/crossings.py
 
 signoff: build
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

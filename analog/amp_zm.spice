@@ -11,25 +11,24 @@ XNTO tail nt vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNFO g nt vss vss sg13_hv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u
 
 * input pair, y on the diode side so o rises when y is above vref
-XN1 nd y tail vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XN2 o vref tail vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XN1 nd y tail vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2 o vref tail vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP1 nd nd vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2 o nd vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output follower drives the gates of M1 and M2
-XF fd o g vss sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-* follower supply, on only while ib_zm carries bias. With en low the OTA has no bias and o
-* floats, so without it the follower would fight XNOFF.
-XFS fd ib_zm vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF vdd o g vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Miller compensation across the g-to-y stage, nulling resistor for the zero
-XCC ocz yc cap_cmim w=40u l=40u
+XCC ocz yc cap_cmim w=48u l=48u
 XRZ o ocz vss rhigh w=0.5u l=12u
 * y to ground, so the g-to-y stage has no gain left at the follower's peaking near 30 MHz
 XCY yc vss cap_cmim w=45u l=45u
 
-* g held low while en is low
+* Hold o and g low while en is low. The follower then cannot fight XNOFF, and when en rises g
+* starts from 0 V and follows the OTA's slew instead of jumping to a floating o.
 XNOFF g en_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFF o en_n vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIP en_n en vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

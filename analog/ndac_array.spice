@@ -2,51 +2,55 @@
 
 .subckt ndac_array it n0 n1 n2 n3 y vref vdd vddl vss
 
-* Every unit is a copy of N_ref, 2u x 20u at 1 uA, sized for 0.62 % sigma at full scale. Each unit
-* has its own source switch, and N_ref an equal one that is always on. Narrow switches keep the
-* leakage of the off units low at 85 C.
+* Every unit is a 2u x 20u copy of the reference diode N_ref, sized for 0.55 % sigma at full scale.
+* N_ref is two units in parallel, so each unit sinks I_t/2 and the fold carries n*I_t/2. Every unit
+* has its own source switch, and so does each half of N_ref, always on. The switches are HV devices:
+* at 85 C an off LV switch leaks 1 to 8 nA, which is 3 % or more of the code-1 current after
+* fourteen off units, and an HV one leaks a few pA. N_ref's equal switches cancel their drop.
 
-* reference diode N_ref
+* reference diode N_ref, two units
 XNR it it sr vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSR sr vddl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSR sr vddl vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNR2 it it sr2 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSR2 sr2 vddl vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 0, 1 unit switched by n0
 XN1 c0 it s1 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS1 s1 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1 s1 n0 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 1, 2 units switched by n1
 XN2 c1 it s2 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS2 s2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2 s2 n1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN3 c1 it s3 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 s3 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3 s3 n1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 2, 4 units switched by n2
 XN4 c2 it s4 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS4 s4 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS4 s4 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN5 c2 it s5 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS5 s5 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS5 s5 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN6 c2 it s6 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS6 s6 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS6 s6 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN7 c2 it s7 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS7 s7 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS7 s7 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 3, 8 units switched by n3
 XN8 c3 it s8 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS8 s8 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS8 s8 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN9 c3 it s9 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS9 s9 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS9 s9 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN10 c3 it s10 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS10 s10 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS10 s10 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN11 c3 it s11 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS11 s11 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS11 s11 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN12 c3 it s12 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS12 s12 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS12 s12 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN13 c3 it s13 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS13 s13 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS13 s13 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN14 c3 it s14 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS14 s14 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS14 s14 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN15 c3 it s15 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS15 s15 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS15 s15 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dummies at both ends of the array
 XND1 vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -61,10 +65,10 @@ XC2 vref vcg c2 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.
 XC3 vref vcg c3 vss sg13_hv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
 
 * The cascode gate comes from a replica stack, an HV diode at the cascodes' current density on an
-* LV diode at N_ref's density, so every c node sits at V(it). The stack runs on 0.5 uA copied from
-* N_ref through a VDD mirror.
+* LV diode at N_ref's density, so every c node sits at V(it). The stack runs on 0.25 uA copied from
+* N_ref through a mirror on the regulated supply.
 
-* copy of N_ref at half width, 0.5 uA, cascoded up to the VDD mirror
+* copy of one N_ref unit at half width, 0.25 uA, cascoded up to the mirror
 XNC nk it vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCC pk vddl nk vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPK pk pk vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -88,9 +92,13 @@ XVP wb w vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 XVN wb w vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPP vcg wb vddl vcg sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* fold mirror, 36u x 3.5u for 0.4 % sigma and vref near 1.95 V at 15 uA and 3.0 V
-XPD vref vref vdd vdd sg13_hv_pmos w=36u l=3.5u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XPO y vref vdd vdd sg13_hv_pmos w=36u l=3.5u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+* Fold mirror, 1 to 2 in 16u x 6u units, so M1 still gets n*I_t. Every unit has its own instance for
+* mismatch. The supply is the regulated vf (port vdd). The unit's V_SG spans 0.62 V at 0.5 uA at fast
+* to 1.18 V at 7.5 uA at slow: lower would push vref above the Z_m pair's reach at code 1, higher
+* would take y below M3's drain at full scale.
+XPD vref vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
+XPO1 y vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
+XPO2 y vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
 
 * wire estimates
 Cw_it it vss 20f

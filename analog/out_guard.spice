@@ -10,8 +10,8 @@ XPC vcas ib_out vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XPK nk ib_out vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vcas stack, two NMOS diodes; tracks Mc's V_GS so d2 clamps near 1.2 V
-XNC1 vcas vcas nc vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNC2 nc nc vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC1 vcas vcas nc vss sg13_hv_nmos w=8u l=2u ng=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XNC2 nc nc vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 * vcas decoupling against sink steps coupled through Mc's C_gd
 XCV vcas vss cap_cmim w=10u l=10u
 

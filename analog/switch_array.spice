@@ -1,6 +1,6 @@
 * H-bridge switch array
 
-.subckt switch_array sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vdd vddl vss
+.subckt switch_array sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vgh vdd vddl vss
 
 * gate rails
 Xrails vgh vgl ib_rail vdd vss gate_rails

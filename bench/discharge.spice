@@ -13,8 +13,9 @@
 * pol = 1: DIS after cathodic-first (stim held at VDD), pol = 0: after anodic-first (ret held)
 .param pol=1
 
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vddl}
+* supplies ramp up from zero over 2 us
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddl vddl 0 PWL(0 0 2u {vddl})
 
 * reference, 1 uA drawn out of the pin
 Iref iref 0 1u
@@ -35,8 +36,8 @@ Rn0 n0 vddl 1k
 Rn1 n1 vddl 1k
 Rn2 n2 vddl 1k
 Rn3 n3 vddl 1k
-Vhs1 hs1 0 {vddl*pol}
-Vhs2 hs2 0 {vddl*(1-pol)}
+Vhs1 hs1 0 PWL(0 0 2u {vddl*pol})
+Vhs2 hs2 0 PWL(0 0 2u {vddl*(1-pol)})
 Rls1 ls1 0 1k
 Rls2 ls2 0 1k
 Rsd sd vddl 1k
@@ -45,12 +46,11 @@ Rdump dump vddl 1k
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
 + vdd vddl 0 junstim
 
-* electrode, 0.5 V left on the double layer, lifting the free electrode above VDD
+* electrode, 0.5 V left on the double layer, which lifts the free electrode above VDD
 Rl stim dl 10k
-Cdl dl ret 10n
+Cdl dl ret 10n ic={0.5*(1-2*pol)}
 * faradaic leak of the electrode
 Rf dl ret 10G
-.ic v(stim)={vdd + 0.5*(1-pol)} v(ret)={vdd + 0.5*pol} v(dl)={vdd + 0.5*(1-pol)}
 
 * tighter charge and current tolerances, without which the run stops at slow (timestep too small)
 .options abstol=1e-13 chgtol=1e-16
@@ -63,14 +63,17 @@ let failed = 0
 foreach p 1 0
   alterparam pol=$p
   reset
-  tran 100n 600u 0 500n
+  tran 100n 600u 0 500n uic
+  * time constant from 10 us, once the supplies and the DIS pattern have settled
   let vc = abs(v(ret) - v(dl))
-  let vend = vc[0]/exp(1)
+  meas tran vstart find vc at=10u
+  let vend = vstart/exp(1)
   let t_e = -1
-  meas tran t_e when vc=vend fall=1
+  meas tran t_e when vc=vend fall=1 td=10u
   if t_e < 0
     let failed = 1
   end
+  let t_e = t_e - 10u
   if t_e > tau_worst
     let tau_worst = t_e
   end

@@ -46,9 +46,9 @@ Xbuf t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
 + t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_b n3_b hs1_b hs2_b ls1_b ls2_b sd_b dump_b
 + vddl 0 ctrl_buffers
 Xsink iref t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_b n3_b sinks ib_rail
-+ vdd vddl 0 isink
++ vgh vdd vddl 0 isink
 Vamp sink sinks 0
-Xsw sink stim ret hs1_b hs2_b ls1_b ls2_b sd_b dump_b ib_rail vdd vddl 0 switch_array
+Xsw sink stim ret hs1_b hs2_b ls1_b ls2_b sd_b dump_b ib_rail vgh vdd vddl 0 switch_array
 Cw_sink sink 0 40f
 
 * electrode, current measured in series

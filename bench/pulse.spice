@@ -9,7 +9,7 @@
 .include $ROOT/build/hv_save_pulse.spice
 
 * vectors the measurements use, beside every HV device net
-.save v(busy) v(phase) v(sd) v(mid) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
+.save v(busy) v(phase) v(sd) v(mid) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
 
 .param rload=10000 anodic=0
 
@@ -62,6 +62,8 @@ let vc = v(dl) - v(stim)
 let irail = -i(vdd) - i(vddl) - abs(iel)
 let velmin = v(stim)
 let velmin2 = v(ret)
+let vhigh1 = v(stim) - v(vdd)
+let vhigh2 = v(ret) - v(vdd)
 
 * phase edges and the start of ARM, from the logic levels
 foreach name t_arm t_r1 t_f1 t_r2 t_f2 t_sd t_end
@@ -111,8 +113,14 @@ if t_arm > 0 and t_end > 0 and t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 a
   if vmin2 < vmin1
     let v_min = vmin2
   end
+  meas tran peak1 max vhigh1 from=10u to=1180u
+  meas tran peak2 max vhigh2 from=10u to=1180u
+  let v_peak = peak1
+  if peak2 > peak1
+    let v_peak = peak2
+  end
   let t_arm_us = t_arm*1e6
-  print t_arm_us q_cath_nc q_anod_nc q_err_pct net_pct supply_ua v_min
+  print t_arm_us q_cath_nc q_anod_nc q_err_pct net_pct supply_ua v_min v_peak
 end
 .endc
 .end

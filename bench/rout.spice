@@ -26,16 +26,19 @@ Rn1 n1 vddl 1k
 Rn2 n2 vddl 1k
 Rn3 n3 vddl 1k
 
-Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vdd vddl 0 isink
+Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink
 
-* bridge rail bias load
-XPR ib_rail ib_rail vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the bridge's gate rails, which load ib_rail and give the regulator its vgh
+Xrails vgh vgl ib_rail vdd 0 gate_rails
 
 Vsink sink 0 1.5
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* the gate rails take about 150 us to charge their reservoirs, so a transient operating point, if
+* Newton fails, must run that long
+optran 1 1 1 1u 400u 0
 dc vsink 0.2 2.5 0.01
 let isink = -i(vsink)
 let vs = v(sink)

@@ -3,11 +3,16 @@
 .include $ROOT/analog/isink.spice
 .include $ROOT/analog/core.spice
 .include $ROOT/analog/switch_array.spice
+.include $ROOT/build/hv_save_startup.spice
+
+* vectors the measurement uses, beside every HV device net
+.save i(vamp)
 
 .param mcode=7 ncode=15
 
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vddl}
+* supplies ramp up from zero over 2 us; the gate rails and the regulator settle by 250 us
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddl vddl 0 PWL(0 0 2u {vddl})
 
 * reference, 1 uA drawn out of the pin
 Iref iref 0 1u
@@ -19,10 +24,10 @@ Rt1 t1 0 1k
 Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vddl 1k
-Vn0 n0 0 {vddl*(floor(ncode)-2*floor(ncode/2))}
-Vn1 n1 0 {vddl*(floor(ncode/2)-2*floor(ncode/4))}
-Vn2 n2 0 {vddl*(floor(ncode/4)-2*floor(ncode/8))}
-Vn3 n3 0 {vddl*(floor(ncode/8)-2*floor(ncode/16))}
+Vn0 n0 0 PWL(0 0 2u {vddl*(floor(ncode)-2*floor(ncode/2))})
+Vn1 n1 0 PWL(0 0 2u {vddl*(floor(ncode/2)-2*floor(ncode/4))})
+Vn2 n2 0 PWL(0 0 2u {vddl*(floor(ncode/4)-2*floor(ncode/8))})
+Vn3 n3 0 PWL(0 0 2u {vddl*(floor(ncode/8)-2*floor(ncode/16))})
 Rhs1 hs1 vddl 1k
 Rhs2 hs2 vddl 1k
 Rls1 ls1 0 1k
@@ -30,32 +35,35 @@ Rls2 ls2 0 1k
 Rsd sd vddl 1k
 Rdump dump vddl 1k
 
-* en, phase and the M2 switches rise together at 1 us, 2 ns edges through 1 kOhm
-Ven en_s 0 PWL(0 0 1u 0 1.002u {vddl})
+* en, phase and the M2 switches rise together at 300 us, 2 ns edges through 1 kOhm
+Ven en_s 0 PWL(0 0 300u 0 300.002u {vddl})
 Ren en_s en 1k
 Rph en_s phase 1k
-Vm0 ms0_g 0 PWL(0 0 1u 0 1.002u {vddl*(floor(mcode)-2*floor(mcode/2))})
+Vm0 ms0_g 0 PWL(0 0 300u 0 300.002u {vddl*(floor(mcode)-2*floor(mcode/2))})
 Rm0 ms0_g ms0 1k
-Vm1 ms1_g 0 PWL(0 0 1u 0 1.002u {vddl*(floor(mcode/2)-2*floor(mcode/4))})
+Vm1 ms1_g 0 PWL(0 0 300u 0 300.002u {vddl*(floor(mcode/2)-2*floor(mcode/4))})
 Rm1 ms1_g ms1 1k
-Vm2 ms2_g 0 PWL(0 0 1u 0 1.002u {vddl*(floor(mcode/4)-2*floor(mcode/8))})
+Vm2 ms2_g 0 PWL(0 0 300u 0 300.002u {vddl*(floor(mcode/4)-2*floor(mcode/8))})
 Rm2 ms2_g ms2 1k
 
-Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sinks ib_rail vdd vddl 0 isink
+Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sinks ib_rail vgh vdd vddl 0 isink
 Vamp sinks sink 0
-Xsw sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vdd vddl 0 switch_array
+Xsw sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vgh vdd vddl 0 switch_array
 
 * electrodes idle in the load
 Rl stim dl 10k
 Cdl dl ret 10n
+* faradaic leak of the electrode
+Rf dl ret 10G
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vamp)
-tran 10n 30u 0 20n
+set filetype=binary
+tran 10n 330u 0 50n uic
+write hv.raw
 let isk = -i(vamp)
-meas tran ifinal avg isk from=26u to=30u
+meas tran ifinal avg isk from=326u to=330u
 if ifinal > 0.5e-6
   let hi = ifinal*1.01
   let lo = ifinal*0.99
@@ -63,9 +71,9 @@ if ifinal > 0.5e-6
   let t_hi = 0
   meas tran t_lo when isk=lo cross=last
   meas tran t_hi when isk=hi cross=last
-  let t_settle_us = (t_lo - 1u)*1e6
+  let t_settle_us = (t_lo - 300u)*1e6
   if t_hi > t_lo
-    let t_settle_us = (t_hi - 1u)*1e6
+    let t_settle_us = (t_hi - 300u)*1e6
   end
   print t_settle_us
 end

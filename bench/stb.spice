@@ -3,7 +3,7 @@
 .include $ROOT/analog/core.spice
 
 .param mcode=7 ncode=15 rload=10000 dlpath=1
-.param vac=1 iac=0 pa_on=1 pz_on=0
+.param vac=1 iac=0 pa_on=1 pz_on=0 pv_on=0
 * double-layer voltage at the end of a 50 us phase on 10 nF
 .param vdl={mcode*ncode*5m}
 
@@ -31,11 +31,13 @@ Vn0 n0 0 {vddl*(floor(ncode)-2*floor(ncode/2))}
 Vn1 n1 0 {vddl*(floor(ncode/2)-2*floor(ncode/4))}
 Vn2 n2 0 {vddl*(floor(ncode/4)-2*floor(ncode/8))}
 Vn3 n3 0 {vddl*(floor(ncode/8)-2*floor(ncode/16))}
-* the channel, wired as in isink, with Tian probes on vg3 and on the y feedback wire
-Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail vdd vddl 0 iref_mirror
-Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vdd vddl 0 core
-Xzm yz y vref g ib_zm en vdd vddl 0 amp_zm
-Xguard d2 sinkg phase ib_out vdd vddl 0 out_guard
+* the channel, wired as in isink, with Tian probes on vg3, on the y feedback wire and on the
+* regulator's sense wire
+Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf vdd vddl 0 iref_mirror
+Xreg vf vfs vgh ib_reg vdd 0 vf_reg
+Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vf vddl 0 core
+Xzm yz y vref g ib_zm en vf vddl 0 amp_zm
+Xguard d2 sinkg phase ib_out vf vddl 0 out_guard
 Vamp sinkg sink 0
 * the bridge in its CATH state: switch gates held at the levels its drivers give, so the operating
 * point has no latch to resolve; HS2 and LS1 on, HS1, LS2, SD and DUMP off
@@ -48,6 +50,9 @@ Rpa pa vg3 1m
 Vpz yz pz dc 0 ac {vac*pz_on}
 Ipz 0 pz dc 0 ac {iac*pz_on}
 Rpz pz y 1m
+Vpv vfs pv dc 0 ac {vac*pv_on}
+Ipv 0 pv dc 0 ac {iac*pv_on}
+Rpv pv vf 1m
 
 * electrode; 1 H and a source give the double layer its voltage at DC only
 Vel stim stimr 0
@@ -58,20 +63,25 @@ Vdl dlx dly {vdl}
 Rdl dly ret {1m + (1-dlpath)*1e12}
 
 .options method=gear reltol=1e-4
+* starting guesses for the rails, without which Newton can lose the regulator's operating point
+.nodeset v(vgh)=2.7 v(vf)=2.7 v(vgl)={vdd-2.2}
 .control
 set num_threads=1
+* the gate rails take about 150 us to charge their reservoirs, so a transient operating point, if
+* Newton fails, must run that long
+optran 1 1 1 1u 400u 0
 op
 let isink = -i(vamp)
 let itarget = 1e-6*v(code)
 let iel = -i(vel)
 print isink iel v(sink) v(d2) v(x) v(y) v(vref) v(vg3) v(g)
 
-* operating point: full current in the electrode, M1 and M2 above V_dsat, P_o and M3 saturated,
-* Mc conducting
+* Operating point: the sink current flows in the electrode and is the code's current within the
+* untrimmed spread (12 %), M1 and M2 are above V_dsat, P_o and M3 are saturated, Mc conducts.
 let op_ok = 0
-if abs(isink/itarget - 1) < 0.05 and abs(iel/itarget - 1) < 0.05
+if abs(isink/itarget - 1) < 0.12 and abs(iel/isink - 1) < 0.01
   if v(d2) > 0.2
-    if v(vdd) - v(y) > 0.2
+    if v(vf) - v(y) > 0.2
       if v(y) > v(vg3) - 0.4
         if v(sink) >= v(d2)
           let op_ok = 1
@@ -83,13 +93,18 @@ end
 print op_ok
 
 if op_ok > 0
-  foreach loop pa pz
+  foreach loop pa pz pv
+    alterparam pa_on=0
+    alterparam pz_on=0
+    alterparam pv_on=0
     if $loop eq 'pa'
       alterparam pa_on=1
-      alterparam pz_on=0
-    else
-      alterparam pa_on=0
+    end
+    if $loop eq 'pz'
       alterparam pz_on=1
+    end
+    if $loop eq 'pv'
+      alterparam pv_on=1
     end
     alterparam vac=1
     alterparam iac=0
@@ -108,6 +123,9 @@ if op_ok > 0
   let tz = -1/(1-1/(2*(ac3.i(vpz)*ac4.v(pz)-ac3.v(pz)*ac4.i(vpz))-ac3.v(pz)-ac4.i(vpz)))
   let tzdb = vdb(tz)
   let tzph = 180/pi*cph(tz)
+  let tv = -1/(1-1/(2*(ac5.i(vpv)*ac6.v(pv)-ac5.v(pv)*ac6.i(vpv))-ac5.v(pv)-ac6.i(vpv)))
+  let tvdb = vdb(tv)
+  let tvph = 180/pi*cph(tv)
   * margin at the first and the last 0 dB crossing, the worse of the two
   if tadb[0] > 0
     meas ac fa1 when tadb=0 cross=1
@@ -130,6 +148,17 @@ if op_ok > 0
       let pm_zm_deg = 180 + pz2
     end
     print pm_zm_deg
+  end
+  if tvdb[0] > 0
+    meas ac fv1 when tvdb=0 cross=1
+    meas ac fv2 when tvdb=0 cross=last
+    meas ac pv1 find tvph at=fv1
+    meas ac pv2 find tvph at=fv2
+    let pm_vf_deg = 180 + pv1
+    if pv2 < pv1
+      let pm_vf_deg = 180 + pv2
+    end
+    print pm_vf_deg
   end
 end
 .endc

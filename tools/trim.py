@@ -89,12 +89,13 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None):
     for pin in ("en", "phase", "ms0", "ms1", "ms2", "n0", "n1", "n2", "n3"):
         lines.append(f"R{pin} {pin} vddl 1k")
     lines += [
-        "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vdd vddl 0 isink",
-        "XPR ib_rail ib_rail vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink",
+        "Xrails vgh vgl ib_rail vdd 0 gate_rails",
         "Vsink sink 0 1.5",
         ".options method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
+        "optran 1 1 1 1u 400u 0",
         "op",
         "let isink = -i(vsink)",
         "print isink",
