@@ -2,18 +2,31 @@
 
 CONFIG := signoff/junstim.toml
 
-.PHONY: all build logic pytest pulse trim signoff test clean
+.PHONY: all build layout layout_png logic pytest pulse trim signoff test clean
 
 all: build
 
 HV_BENCHES := pulse excursion discharge
 
-build: $(HV_BENCHES:%=build/hv_save_%.spice)
+build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim
 
 build/hv_save_%.spice: bench/%.spice tools/hv_stress.py analog/*.spice
 	mkdir -p build
 	python3 tools/hv_stress.py --save-list $< > $@
+
+# Magic goes on after a script error, so the GDS must be new and the log free of errors.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	grep "^drawing\|^writing" build/layout/magic.log
+	! grep -i "^error" build/layout/magic.log
+	test -s build/layout/core.gds
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/core.gds doc/core_layout.png
 
 logic:
 	$(MAKE) -C logic test
