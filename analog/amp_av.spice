@@ -30,8 +30,4 @@ XP2 vg3 nd vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dominant pole on vg3
 XCC vg3 vss cap_cmim w=20u l=20u
 
-* wire estimates
-Cw_xs xs vss 5f
-Cw_ds ds vss 5f
-
 .ends amp_av

@@ -7,8 +7,4 @@ Xav x d2 vg3 ib_av vdd vss amp_av
 
 * regulating device M3, 15 uA at full scale; its gate vg3m is tied to vg3 one level up
 XM3 y vg3m x vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-
-* wire estimates
-Cw_y y vss 10f
-Cw_vg3 vg3 vss 5f
 .ends core

@@ -30,10 +30,8 @@ XS2_7 s2_7 ms2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 * dummies at the array ends, drains on x and d2 for equal edge loading
 XMD1 x vss vss vss sg13_hv_nmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 XMD2 d2 vss vss vss sg13_hv_nmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-
-* wire estimates: g spans eight units, x and d2 run the array length
-Cw_g g vss 20f
-Cw_x x vss 15f
-Cw_d2 d2 vss 25f
+* rest of the dummy ring as drawn, every terminal on vss: a row of six above and below and the
+* two other row ends
+XMD vss vss vss vss sg13_hv_nmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u m=14
 
 .ends mdac_array

@@ -48,9 +48,8 @@ XS14 s14 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XN15 c3 it s15 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS15 s15 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* dummies at both ends of the array
-XND1 vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND2 vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummy ring as drawn: a row of ten above and below the array and one at each row end
+XND vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=24
 
 * The units' current rises 1.2 % per 100 mV of V_DS, so their drains must sit at V(it) for every
 * code. Each bit has its own cascode, 2u x 1u per unit, and all four run at one current density
@@ -91,12 +90,5 @@ XPP vcg wb vddl vcg sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * fold mirror, 36u x 3.5u for 0.4 % sigma and vref near 1.95 V at 15 uA and 3.0 V
 XPD vref vref vdd vdd sg13_hv_pmos w=36u l=3.5u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 XPO y vref vdd vdd sg13_hv_pmos w=36u l=3.5u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-
-* wire estimates
-Cw_it it vss 20f
-Cw_c3 c3 vss 10f
-Cw_c2 c2 vss 5f
-Cw_vcg vcg vss 10f
-Cw_vref vref vss 15f
 
 .ends ndac_array
