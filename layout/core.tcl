@@ -273,8 +273,8 @@ foreach pattern $mdac_pattern row {0 1} {
     foreach bit [concat E $pattern E] {
         set name mu_$row$col
         set x [mcol_x $col]
-        device $name sg13_hv_nmos $x $y {*}$mdac_args
         if {$bit eq "E"} {
+            device $name sg13_hv_nmos $x $y {*}$mdac_args
             # Edge dummies carry the drain of the schematic's XMD1 (x) and XMD2 (d2).
             set edge_drain [expr {$row == 0 ? ($col == 0 ? "x" : "vss") : ($col == 0 ? "vss" : "d2")}]
             gates $name [expr {-$side}] $finger_list
@@ -296,10 +296,13 @@ foreach pattern $mdac_pattern row {0 1} {
             incr col
             continue
         }
+
+        # Units take their gates only on the channel side, which halves the wiring on g.
+        device $name sg13_hv_nmos $x $y {*}$mdac_args [expr {$row == 0 ? "botc" : "topc"}] 0
         set drain_net [expr {$bit eq "M" ? "x" : "d2"}]
         strips $name $drain_y $drain_strips
         strips $name $source_y $source_strips
-        gates $name $side $finger_list
+        gates $name 1 $finger_list
         v3 [sx $name $drain_drop] $drain_y
         drop [sx $name $drain_drop] $drain_y [expr {$drain_net eq "x" ? $mchannel_x : $mchannel_d2}]
 
@@ -335,7 +338,7 @@ foreach pattern $mdac_pattern row {0 1} {
         drop [expr {[sx $switch 1] + 1.2}] $gate_y $track_y
         incr col
     }
-    track g [gy mu_${row}1 $side] 0 [gx mu_${row}[expr {$mdac_cols - 2}] [expr {$mdac_nf - 1}]]
+    track g [gy mu_${row}1] 0 [gx mu_${row}[expr {$mdac_cols - 2}] [expr {$mdac_nf - 1}]]
 }
 
 # channel between the unit rows, rails and select tracks
@@ -560,7 +563,11 @@ foreach pattern $ndac_pattern row {0 1} {
     set col 0
     foreach bit [concat E $pattern E] {
         set name nu_$row$col
-        device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args
+        if {$bit eq "E"} {
+            device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args
+        } else {
+            device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args [expr {$row == 0 ? "botc" : "topc"}] 0
+        }
         set drain_x [sx $name 0]
         set source_x [sx $name 1]
         if {$bit eq "E"} {
@@ -579,8 +586,8 @@ foreach pattern $ndac_pattern row {0 1} {
             continue
         }
         set drain_net [expr {$bit eq "R" ? "it" : "c$bit"}]
-        set drain_track [expr {$bit eq "R" ? [gy $name $side] : $ctrack($drain_net)}]
-        gates $name $side {0}
+        set drain_track [expr {$bit eq "R" ? [gy $name] : $ctrack($drain_net)}]
+        gates $name 1 {0}
         if {$row == 0} {
             v23 $drain_x $inner
             drop $drain_x $inner $drain_track
@@ -616,7 +623,7 @@ foreach pattern $ndac_pattern row {0 1} {
         drop [expr {[gx $switch 0] + 1.0}] $gate_y $track_y
         incr col
     }
-    track it [gy nu_${row}1 $side] 0 [ncol_x [expr {$ndac_cols - 2}]]
+    track it [gy nu_${row}1] 0 [ncol_x [expr {$ndac_cols - 2}]]
 }
 foreach net {c0 c1 c2 c3} { track $net $ctrack($net) 0 [ncol_x [expr {$ndac_cols - 2}]] }
 foreach y [list $nrail0 $nrail1] {
