@@ -1,6 +1,7 @@
 # Current-copy core layout
 
-# unit arrays
+# Unit arrays, two rows each, as bit numbers with R for N_ref, M for M1 and E for a dummy. A ring
+# of dummies is added around each pattern.
 set ndac_w 2
 set ndac_l 20
 set ndac_pattern {{3 2 3 1 R 3 2 3} {3 2 3 0 1 3 2 3}}
@@ -27,7 +28,6 @@ set cascode_l 1
 set hv_supply vdd
 
 set ports [list it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av $hv_supply vddl vss]
-if {$hv_supply ne "vdd"} { lappend ports vdd }
 
 # drawing helpers, in um on the 5 nm grid
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -214,7 +214,7 @@ load core
 box 0um 0um 0um 0um
 set tiny {viasrc 0 viadrn 0 viagate 0 botc 0}
 
-# m-DAC array: M1 and the M2 units in common centroid, a ring of dummies, a source switch beyond each unit row
+# draw the m-DAC array: M1 and the M2 units in common centroid inside a ring of dummies
 puts "drawing the m-DAC array"
 set unit_width [width $mdac_l $mdac_nf]
 set unit_height [expr {$mdac_w + 0.74}]
@@ -232,7 +232,7 @@ set switch_strip [expr {($mdac_nf / 2) - 1}]
 
 proc mcol_x {col} { global mdac_pitch; return [snap [expr {($col + 0.5) * $mdac_pitch}]] }
 
-# rows from the bottom: select tracks, rail, switches, dummies, row 0, channel, row 1, dummies, switches, rail, select tracks
+# stack the rows: select tracks, rail, switches, dummies, units, channel, units, dummies, switches, rail, select tracks
 set mtrack_nets {ms0 ms1 ms2 vddl}
 set mrail0 3.2
 set mswitch0 [expr {$mrail0 + 1.6}]
@@ -249,7 +249,7 @@ foreach net $mtrack_nets index {0 1 2 3} {
     set mtrack1($net) [expr {$mrail1 + 0.9 + $index * 0.7}]
 }
 
-# dummy rows, every terminal on vss
+# draw the dummy rows, every terminal on vss
 foreach y [list $mdummy0 $mdummy1] side {-1 1} row {b t} {
     for {set col 0} {$col < $mdac_cols} {incr col} {
         set name md_$row$col
@@ -261,7 +261,7 @@ foreach y [list $mdummy0 $mdummy1] side {-1 1} row {b t} {
     track vss [gy md_${row}0 $side] 0 [gx md_${row}[expr {$mdac_cols - 1}] [expr {$mdac_nf - 1}]]
 }
 
-# unit rows
+# draw the unit rows
 set mrow_y [list $mrow0 $mrow1]
 foreach pattern $mdac_pattern row {0 1} {
     set y [lindex $mrow_y $row]
@@ -297,7 +297,7 @@ foreach pattern $mdac_pattern row {0 1} {
             continue
         }
 
-        # Units take their gates only on the channel side, which halves the wiring on g.
+        # Contact the unit gates on the channel side only, to keep the wiring on g short.
         device $name sg13_hv_nmos $x $y {*}$mdac_args [expr {$row == 0 ? "botc" : "topc"}] 0
         set drain_net [expr {$bit eq "M" ? "x" : "d2"}]
         strips $name $drain_y $drain_strips
@@ -306,7 +306,7 @@ foreach pattern $mdac_pattern row {0 1} {
         v3 [sx $name $drain_drop] $drain_y
         drop [sx $name $drain_drop] $drain_y [expr {$drain_net eq "x" ? $mchannel_x : $mchannel_d2}]
 
-        # source switch, beyond the dummy row
+        # place the source switch beyond the dummy row
         set switch_y [expr {$row == 0 ? $mswitch0 : $mswitch1}]
         set rail_y [expr {$row == 0 ? $mrail0 : $mrail1}]
         set xs [expr {[sx $name $switch_strip] + 0.51}]
@@ -341,7 +341,7 @@ foreach pattern $mdac_pattern row {0 1} {
     track g [gy mu_${row}1] 0 [gx mu_${row}[expr {$mdac_cols - 2}] [expr {$mdac_nf - 1}]]
 }
 
-# channel between the unit rows, rails and select tracks
+# finish the channel, the rails and the select tracks
 track x $mchannel_x 0 [mcol_x 3]
 track d2 $mchannel_d2 0 $mdac_right
 foreach y [list $mrail0 $mrail1] {
@@ -354,7 +354,7 @@ foreach net $mtrack_nets {
 }
 set top [expr {$mtrack1(vddl) + 0.4}]
 
-# A_v in one row: M3, the input pair and tail, the followers in their own wells, the PMOS loads and sources
+# draw A_v and M3 in one row: M3, the input pair and tail, the followers, the PMOS load and bias copies
 puts "drawing A_v and M3"
 set yav [expr {$top + 5.0}]
 place_row $yav 0 {
@@ -376,7 +376,7 @@ foreach k {0 1} { gate_pin nt tailm $k }
 hrail hvsub [expr {$yav - 4.2}] [expr {[left m3dev] - 1.4}] [right tailm]
 rail_pin vss [expr {[left m3dev] - 1.0}] [expr {$yav - 4.2}]
 
-# followers, each in its own well tied to its source
+# tie each follower's own well to its source
 foreach name {fx fd} source {xs ds} input {x d2} {
     strip_pin vss $name 0
     strip_pin $source $name 1
@@ -387,7 +387,7 @@ foreach name {fx fd} source {xs ds} input {x d2} {
     rect nwell [expr {[left $name] - 0.9}] [expr {$yav - 3.0}] [expr {$tap_x + 1.0}] [expr {$yav + 3.0}]
 }
 
-# mirror load P1/P2 interdigitated as P1 P2 P2 P1, and the bias copies
+# interdigitate the mirror load as P1 P2 P2 P1 and connect the bias copies
 foreach {net k} {xs 0 $hv_supply 1 ib_av 2} { strip_pin [subst $net] pbx $k }
 foreach {net k} {nt 0 $hv_supply 1 ds 2} { strip_pin [subst $net] ptd $k }
 foreach name {pbx ptd} { foreach k {0 1} { gate_pin ib_av $name $k } }
@@ -397,7 +397,7 @@ hrail hvwell [expr {$yav - 2.4}] [expr {[left pbx] - 1.4}] [right load]
 rail_pin $hv_supply [expr {[left pbx] - 1.0}] [expr {$yav - 2.4}]
 rect nwell [expr {[left pbx] - 2.4}] [expr {$yav - 3.4}] [expr {[right load] + 1.0}] [expr {$yav + 2.2}]
 
-# dominant-pole capacitor: top plate on vg3, bottom plate on vss
+# add the dominant-pole capacitor, top plate on vg3
 set cap_x [snap [expr {[right load] + 16.0}]]
 set cap_y [snap [expr {$yav + 6.0}]]
 box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
@@ -419,7 +419,7 @@ pin vss [expr {$cap_x - 8.0}] [expr {$cap_y - 8.0}]
 
 set top [channel [expr {$yav + 4.0}] [list y vg3m x vss nd tail vg3 ds xs nt d2 $hv_supply ib_av]]
 
-# n-DAC periphery, NMOS row: cascodes, the replica stack and the start-up inverter
+# draw the NMOS row of the n-DAC periphery: cascodes, replica stack and start-up inverter
 puts "drawing the cascodes, replica and start-up devices"
 set ypn [expr {$top + 3.0}]
 place_row $ypn 0 [list \
@@ -464,9 +464,9 @@ hrail sub $rail_y [expr {[left ncopy] - 1.4}] [right vn]
 rail_pin vss [expr {[left ncopy] - 1.0}] $rail_y
 set top [channel [expr {$ypn + 2.3}] {vref c0 c1 c2 c3 vcg pk nk vddl rb it vss rs w wb}]
 
-# n-DAC periphery, PMOS row: fold mirror units, the VDD mirror, the start-up switch and inverters
+# draw the PMOS row of the n-DAC periphery: fold mirror, VDD mirror, start-up switch and inverters
 puts "drawing the fold mirror and start-up PMOS"
-set ypp [expr {$top + 6.6}]
+set ypp [expr {$top + $fold_w / 2.0 + 2.1}]
 set entries {}
 set index 0
 foreach unit $fold_pattern {
@@ -495,7 +495,7 @@ hrail hvwell $fold_bottom [expr {[left fold0] - 1.4}] [right psd]
 rail_pin $hv_supply [expr {[left fold0] - 1.0}] $fold_bottom
 rect nwell [expr {[left fold0] - 2.4}] [expr {$fold_bottom - 1.0}] [expr {[right psd] + 1.0}] [expr {$ypp + $fold_w / 2.0 + 1.0}]
 
-# start-up switch in its own well on vcg, tied through its drain
+# put the start-up switch in its own well on vcg, tied through its drain
 set rail_y [expr {$ypp - 1.8}]
 tiny_drain_pin vcg pp 1.6
 tiny_gate_pin wb pp
@@ -505,7 +505,7 @@ hwire m1 $rail_y [expr {[sx pp 1] - 0.5}] [expr {[sx pp 1] + 1.5}] 0.26
 rail_pin vddl [expr {[sx pp 1] + 1.3}] $rail_y
 rect nwell [expr {[sx pp 0] - 2.6}] [expr {$ypp - 2.1}] [expr {[right pp] + 0.8}] [expr {$ypp + 1.3}]
 
-# LV inverter PMOS on a VDDL well
+# put the LV inverter PMOS on a VDDL well
 foreach {name drain gate} {wp w it vp wb w} {
     tiny_drain_pin $drain $name
     tiny_gate_pin $gate $name
@@ -516,7 +516,7 @@ rail_pin vddl [expr {[right vp] + 1.6}] $rail_y
 rect nwell [expr {[left wp] - 1.2}] [expr {$rail_y - 0.6}] [expr {[right vp] + 2.8}] [expr {$ypp + 1.3}]
 set top [channel [expr {$ypp + $fold_w / 2.0 + 1.2}] [list y vref $hv_supply pk vcg vddl wb it w]]
 
-# n-DAC array: N_ref and the units in common centroid, a ring of dummies, a source switch beyond each unit row
+# draw the n-DAC array: N_ref and the units in common centroid inside a ring of dummies
 puts "drawing the n-DAC array"
 set ndac_pitch [expr {$ndac_l + 2.0}]
 set ndac_cols [expr {[llength [lindex $ndac_pattern 0]] + 2}]
@@ -571,17 +571,14 @@ foreach pattern $ndac_pattern row {0 1} {
         set drain_x [sx $name 0]
         set source_x [sx $name 1]
         if {$bit eq "E"} {
+            set pad [gy $name [expr {-$side}]]
             v2 $drain_x $outer
             v2 $source_x $outer
             hwire m3 $outer $drain_x $source_x
-            gates $name [expr {-$side}] {0}
-            set edge_x [expr {$col == 0 ? $drain_x - 1.0 : $source_x + 1.0}]
-            vwire m3 $edge_x $outer [gy $name [expr {-$side}]]
-            hwire m3 $outer $edge_x $drain_x
-            hwire m3 $outer $edge_x $source_x
-            hwire m3 [gy $name [expr {-$side}]] $edge_x [ncol_x $col]
-            v3 $edge_x $outer
-            drop $edge_x $outer [expr {$row == 0 ? $ndummy0 : $ndummy1}]
+            v2 [ncol_x $col] $pad
+            vwire m3 [ncol_x $col] $outer $pad
+            v3 $source_x $outer
+            drop $source_x $outer [expr {$row == 0 ? $ndummy0 : $ndummy1}]
             incr col
             continue
         }
@@ -598,7 +595,7 @@ foreach pattern $ndac_pattern row {0 1} {
             drop [expr {$drain_x + 0.7}] $inner $drain_track
         }
 
-        # source switch beyond the dummy row, its drain under the unit's source strip
+        # place the source switch beyond the dummy row, its drain under the unit's source strip
         set switch_y [expr {$row == 0 ? $nswitch0 : $nswitch1}]
         set rail_y [expr {$row == 0 ? $nrail0 : $nrail1}]
         set switch nsw_$row$col
@@ -635,7 +632,7 @@ foreach net $ntrack_nets {
     track $net $ntrack1($net) 0 $ndac_right
 }
 
-# trunks and port labels
+# draw the trunks and label the ports
 puts "drawing the trunks and ports"
 foreach net $trunk_nets {
     if {[llength $trunk_y($net)] == 0} { error "trunk $net reaches no track" }
