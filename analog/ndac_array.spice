@@ -4,57 +4,56 @@
 
 * Every unit is a 2u x 20u copy of the reference diode N_ref, sized for 0.55 % sigma at full scale.
 * N_ref is two units in parallel, so each unit sinks I_t/2 and the fold carries n*I_t/2. Every unit
-* has its own source switch, and so does each half of N_ref, always on. The switches are HV devices:
-* at 85 C an off LV switch leaks 1 to 8 nA, which is 3 % or more of the code-1 current after
-* fourteen off units, and an HV one leaks a few pA. N_ref's equal switches cancel their drop.
+* has its own source switch, and so does each half of N_ref, always on. The switches are minimum
+* length, which leaks least in this kit (about 1 nA at 85 C against 8 nA at 0.5 um); fourteen off
+* units still add about 3 % to the code-1 current at the fast corner.
 
 * reference diode N_ref, two units
 XNR it it sr vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSR sr vddl vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSR sr vddl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNR2 it it sr2 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSR2 sr2 vddl vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSR2 sr2 vddl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 0, 1 unit switched by n0
 XN1 c0 it s1 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS1 s1 n0 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS1 s1 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 1, 2 units switched by n1
 XN2 c1 it s2 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS2 s2 n1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS2 s2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN3 c1 it s3 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS3 s3 n1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 s3 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 2, 4 units switched by n2
 XN4 c2 it s4 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS4 s4 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS4 s4 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN5 c2 it s5 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS5 s5 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS5 s5 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN6 c2 it s6 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS6 s6 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6 s6 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN7 c2 it s7 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS7 s7 n2 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS7 s7 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 3, 8 units switched by n3
 XN8 c3 it s8 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS8 s8 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS8 s8 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN9 c3 it s9 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS9 s9 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS9 s9 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN10 c3 it s10 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS10 s10 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS10 s10 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN11 c3 it s11 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS11 s11 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS11 s11 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN12 c3 it s12 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS12 s12 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS12 s12 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN13 c3 it s13 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS13 s13 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS13 s13 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN14 c3 it s14 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS14 s14 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS14 s14 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN15 c3 it s15 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS15 s15 n3 vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS15 s15 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* dummies at both ends of the array
-XND1 vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND2 vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummy ring as drawn: a row of ten above and below the array and one at each row end
+XND vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=24
 
 * The units' current rises 1.2 % per 100 mV of V_DS, so their drains must sit at V(it) for every
 * code. Each bit has its own cascode, 2u x 1u per unit, and all four run at one current density
@@ -99,12 +98,5 @@ XPP vcg wb vddl vcg sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPD vref vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
 XPO1 y vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
 XPO2 y vref vdd vdd sg13_hv_pmos w=16u l=6u ng=2 as=4.24p ad=3.04p ps=25.1u pd=16.6u
-
-* wire estimates
-Cw_it it vss 20f
-Cw_c3 c3 vss 10f
-Cw_c2 c2 vss 5f
-Cw_vcg vcg vss 10f
-Cw_vref vref vss 15f
 
 .ends ndac_array
