@@ -11,9 +11,13 @@ HV_BENCHES := pulse excursion discharge startup
 build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim
 
-build/hv_save_%.spice: bench/%.spice tools/hv_stress.py analog/*.spice
+# The save lists name the nets of the extracted core, which the benches simulate.
+build/hv_save_%.spice: bench/%.spice tools/hv_stress.py analog/*.spice build/extracted/core.spice
 	mkdir -p build
-	python3 tools/hv_stress.py --save-list $< > $@
+	python3 tools/hv_stress.py --save-list $< build/extracted/core.spice > $@
+
+build/extracted/core.spice: layout
+	signoff extract $(CONFIG) core
 
 # Magic goes on after a script error, so the GDS must be new and the log free of errors.
 layout:

@@ -4,7 +4,8 @@
 
 * bias input, 1 uA from ib_zm
 XPB ib_zm ib_zm vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail feed 1 uA; the follower sinks 6 uA so its pole stays clear of the crossover with M1 and M2 on g
+* tail feed 1 uA; the follower sinks 6 uA, which keeps its pole clear of the crossover with M1 and
+* M2 on g
 XPT nt ib_zm vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNT nt nt vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNTO tail nt vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -26,9 +27,11 @@ XRZ o ocz vss rhigh w=0.5u l=12u
 XCY yc vss cap_cmim w=45u l=45u
 
 * Hold o and g low while en is low. The follower then cannot fight XNOFF, and when en rises g
-* starts from 0 V and follows the OTA's slew instead of jumping to a floating o.
+* starts from 0 V and follows the OTA's slew instead of jumping to a floating o. The pull-down on o
+* is a long device: with y and vref near 2 V the unbiased pair carries whatever it sinks from the
+* load, so it stays at 0.1 to 1 uA, and the OTA's nodes stay near their working levels.
 XNOFF g en_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XOFF o en_n vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFF o en_n vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP en_n en vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

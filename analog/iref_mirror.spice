@@ -115,9 +115,9 @@ XNG dg nr sg vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 XSG sg vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCG ib_rail vddl dg vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-* supply regulator tail, 2 uA, and its 1 uA bleed from vf, always on
-XNQ dq nr sq vss sg13_lv_nmos w=4u l=8u ng=8 as=0.94p ad=0.84p ps=8.72u pd=7.52u
-XSQ sq vddl vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* supply regulator tail and its bleed from vf, 1 uA each, always on
+XNQ dq nr sq vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XSQ sq vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCQ ib_reg vddl dq vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XNL dl nr sl vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 XSL sl vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

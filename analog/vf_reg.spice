@@ -6,11 +6,11 @@
 * capacitance) and needs no compensation. vf sits 0.1 V below vgh at full load and up to 0.15 V above
 * it at the 1 uA bleed, so it stays under 3.0 V at 3.6 V and near 2.6 V at 3.0 V.
 
-* pair, 2 uA tail from ib_tail; the vf side is four times wider, which lowers vf by about 50 mV
+* pair, 1 uA tail from ib_tail; the vf side is four times wider, which lowers vf by about 50 mV
 XNA ga vgh ib_tail vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNB vdd vs ib_tail vss sg13_hv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
-* pass mirror, 50 to 1, up to 100 uA
+* pass mirror, 50 to 1, up to 50 uA
 XD ga ga vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP vf ga vdd vdd sg13_hv_pmos w=50u l=1u ng=10 as=11p ad=9.5p ps=62u pd=52u
 

@@ -212,3 +212,67 @@ clamped threshold above vgl.
      - The clamps' wells are tied to their own sources, so there is no body effect. The block bench
        measured at least 1.71 V of gate drive on the high sides at slow.
      - Block bench ``bridge`` (hs_vsg_min).
+
+Review of the regulated supply and the start-up changes
+-------------------------------------------------------
+
+The first cut left three faults that changed the plan: the supply current sat 0.2 uA under its
+limit, the loops took up to 13 us to start at code 1, and with ``en`` low the bias copies of A_v,
+Z_m and the output guard held about VDD across one HV device. A change note proposed halving the
+fold current, a switched supply for the current path (a PMOS header driven from a float shifter),
+a precharge of y and vref from vgh while ``en`` is low, and a held-low Z_m output. One reviewer who
+had only the specification, the plan and that note worked the cases by hand and with small decks of
+single devices and of a reduced y/Z_m loop of its own. Its findings are below. The design then
+departed from the note: the current path runs from a regulated supply, ``vf``, that never switches,
+and y is tied to vref while ``en`` is low instead of being precharged from vgh. That revision was
+not given to a second fresh reviewer; its cases are covered by the runs in the last column.
+
+The reviewer also worked these cases and found no fault: headroom at slow with n = 15 (vref at
+1.59 V), the switch leakage into y at 85 C (under 0.1 pA), the mismatch of the 1 to 2 fold (0.19 %
+sigma against 0.35 % for the old 1 to 1 fold), the n-DAC with N_ref doubled (0.54 % sigma), and the
+coupling of the loops through the supply switch (about 2 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - 20
+     - With the follower's drain on the switched supply, its V_DS is vf - g: 3.19 V at fast with
+       n = 1, 3.04 V with n = 15, 3.59 V as ``en`` falls and up to 3.62 V during start-up.
+     - serious
+     - The current path runs from vf, which a mirror-output regulator holds near vgh (2.6 to
+       2.9 V) in every state, so no device under vf sees more than vf.
+     - ``startup_hv_vmax`` (every code and corner, from ``en`` low through start-up),
+       ``pulse_hv_vmax``, ``discharge_hv_vmax``, ``excursion_hv_vmax``.
+   * - 21
+     - When the header closes, vf steps from its idle level to VDD and vref follows it through the
+       fold's gate capacitance, to 3.97 V at fast; y, pumped by P_o while M1 is still off, reaches
+       3.58 V. The Z_m pair's V_GB follows both.
+     - serious
+     - No header: vf is regulated in every state and does not step when ``en`` rises. y and vref
+       cannot exceed vf.
+     - ``startup_hv_vmax``; stability of the regulator in ``phase_margin_vf``.
+   * - 22
+     - Nothing holds vf down in IDLE: with the header's leakage alone vf reached 3.59 V at fast in
+       the reviewer's deck, so the Z_m pair and the follower saw 3.59 V.
+     - serious
+     - The regulator runs in every state with a 1 uA bleed, so vf stays at most 0.15 V above vgh.
+     - ``startup_hv_vmax`` (its first 300 us are IDLE), ``discharge_hv_vmax``.
+   * - 23
+     - Start-up at fast with n = 1 settled in 11.1 to 11.6 us in the reviewer's model, against a
+       12 us limit: y was precharged 0.6 V below its final level and 1 uA needs 3.3 us to close it.
+     - moderate
+     - y is tied to vref while ``en`` is low, so it starts at the fold's own level; o and g are held
+       at 0 V, so g follows the OTA's slew instead of jumping.
+     - ``startup`` at codes 1 and 105 and every corner.
+   * - 24
+     - The budget of the note left out 4.5 uA that the first cut drew from VDD without a named
+       branch, so the estimate was 49.5 uA, not 45 uA.
+     - minor
+     - None in the design; the figure is measured.
+     - ``supply_current`` (pulse bench at tt, also printed at slow and fast).

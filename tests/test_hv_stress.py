@@ -92,3 +92,16 @@ def test_no_hv_device_fails(tmp_path):
     with pytest.raises(hv_stress.StressError):
         hv_stress.worst_pair(hv_stress.hv_devices(subckts, top),
                              hv_stress.read_raw(tmp_path / "hv.raw"))
+
+
+def test_extracted_netlist_replaces_schematic(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* case\nXr vf vs vgh tail vdd 0 vf_reg\n.end\n")
+    extracted = tmp_path / "vf_reg.spice"
+    extracted.write_text(".subckt vf_reg vf vs vgh ib_tail vdd vss\n"
+                         "X0 vf net_7 vdd vdd sg13_hv_pmos w=1u l=1u\n.ends\n")
+    schematic = hv_stress.save_list(deck)
+    assert ".save v(xr.ga)" in schematic
+    replaced = hv_stress.save_list(deck, [extracted])
+    assert ".save v(xr.net_7)" in replaced
+    assert "xr.ga" not in replaced

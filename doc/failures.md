@@ -55,23 +55,69 @@ simulations at the corner named.
 
 1. With 2 pF on y and a 22 kOhm nulling resistor, code 1 (m = 1, n = 1) settled in 12.3 us at tt and
    17.9 us at slow. After the Z_m changes for stability (3 pF, 33 kOhm, 6 uA follower) the CI run
-   gives 10.9 to 11.1 us at tt but 12.8 and 13.0 us at slow for the n = 1 codes, against 12 us;
-   every other case takes 3.7 to 8.6 us. Cause: with n = 1 only 1 uA of fold current moves y against
-   the capacitance that the Z_m margin needs. Not fixed yet; the next attempt is a start-up boost of
-   the fold current while the loop settles. The row is on the pending list.
+   gave 10.9 to 11.1 us at tt but 12.8 and 13.0 us at slow for the n = 1 codes, against 12 us.
+2. The waveform at slow, n = 1 (bench startup, before the fix) showed the cause: with en low the Z_m
+   output o floated near VDD, so when en rose the follower drove g to 1.86 V, M1 and M2 sank
+   0.83 mA, y fell to 0 V, and then 1 uA recharged y and the Miller capacitor at 0.16 V/us. Fix: o
+   and g are held at 0 V while en is low, so g follows the OTA's slew when en rises, and y is tied to
+   vref through a PMOS switch driven by a level shifter of en, so it starts at the fold's own level.
+   A first version precharged y from vgh instead and left y near 0 V in IDLE at slow (6.2 to 13.7 us
+   at n = 1). With the fix the schematic settles in 2.5 to 6.2 us at every code and corner (bench
+   startup, harness runs at slow, fast and tt); the CI figures are in the README.
+3. The bench itself reached its IDLE state through ngspice's transient fallback, which stopped after
+   10 us with the gate rails' vgh at 0.53 V. The deck now ramps the supplies from zero with uic and
+   holds IDLE for 300 us before en rises.
 
 ## HV terminal pairs while en is low (rows pulse_hv_vmax, discharge_hv_vmax, excursion_hv_vmax)
 
-1. The pulse bench read 3.00 V at slow, 3.30 V at tt and 3.60 V at fast. Cause: when en stops the
-   bias of A_v, Z_m and out_guard, each PMOS feed into an NMOS diode, and the Z_m follower, is left off with about
-   VDD across it. The bridge itself stays at or below 2.92 V. Not fixed yet; the planned fix is a
-   cascode biased from vgl on each such copy. The rows are on the pending list.
+1. The pulse bench read 3.00 V at slow, 3.30 V at tt and 3.60 V at fast. With en low at fast the
+   start-up bench showed A_v's and Z_m's tail feeds and the keeper feed at 3.30 V (V_DS), M3 at
+   3.12 V, the Z_m pair's V_GB at 3.60 and 3.21 V (its gates on y and vref, which float near VDD with
+   no fold current), the Z_m follower at 3.60 V. With en high at fast the follower sat at 3.00 V and
+   at code 1 vref sat at about 3.05 V. Cause: every VDD-side branch of the current path has one
+   device that carries all of VDD once its current stops, and the fold diode's V_SG at 0.5 uA is
+   only 0.52 V at fast. The first fix proposed (a switched supply and a precharge from vgh) was
+   broken by the review of the change (cases 20 to 23 of the design review): the supply stepped at
+   en and nothing held it in IDLE. Fix: the current path runs from vf, held near vgh by an always-on
+   mirror-output regulator (vf_reg), so every device under it sees at most vf, 2.6 to 2.9 V. The
+   start-up bench now reads at most 2.90 V at fast and 2.75 V at slow from IDLE through start-up
+   (schematic, harness runs).
 
 ## Electrode peak above VDD (excursion, row excursion_v_peak)
 
 1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against the 0.53 V the plan
    allows. The double layer holds 0.526 V; the rest is a kick at the bridge swap. Not analysed
    yet; the row is on the pending list.
+
+## Supply current (pulse, row supply_current)
+
+1. The CI run of the first cut read 59.8 uA at tt against 60 uA. Each 1 us window from ARM to the end
+   of the second phase drew 56.6 to 57.6 uA (bench pulse at tt, before the fix), so the start-up
+   transient was not the cause but the DC current: the fold diode and M1 carried 15 uA each. Fix:
+   N_ref is two unit devices, so the fold diode carries n*I_t/2, and the fold is 1 to 2, so M1 keeps
+   n*I_t. The A_v and Z_m feeds moved to vf, and the Z_m follower's supply switch went away. The
+   regulator adds 3 uA (tail and bleed). The figures after the fix are in the README.
+
+## Z_m output swing and the fold at fast, code 1 (stb, startup)
+
+1. At fast with n = 1, y settled 0.46 V below vref and the current was 7.5 % high (harness run of
+   bench startup). Cause: the Z_m OTA's output o could not go below its tail node, vref minus the
+   pair's V_GS, and the follower needed o at g + V_GS = 0.93 V while the tail sat at 1.04 V. Fix: a
+   longer follower (2u/1u, V_GS 0.87 V at fast) and a longer pair (2u/2u), and a fold unit of
+   16u/6u instead of 36u/3.5u, which lowers vref at code 1. A 1u/2u follower also fixed the swing
+   but let the loop gain peak again at 3.6 MHz at slow full scale (42 degrees).
+2. At fast with n = 1 the current was 18 to 23 % high once the n-DAC switches were 0.5 um long. Cause:
+   the kit's LV NMOS leaks more at longer L (about 1 nA at 0.13 um, 8 nA at 0.5 um, 85 C), and at
+   code 1 fourteen off units leak into the fold. HV switches leaked a few pA, but their size broke
+   the drawn switch row (DRC). Fix: the n-DAC switches stay at the kit's minimum length, and the
+   m-DAC switches are half their earlier width. Code 1 still reads about 2.8 % above full scale's
+   untrimmed error at fast (bench stb); the HV switch needs its own place in the layout.
+
+## Supply regulator stability (stb, row phase_margin_vf)
+
+1. The regulator with an 80 um square reservoir gave 44 to 46 degrees at slow with n = 1 (bench stb).
+   Cause: the loop's crossover near 3 MHz came close to the pole at the mirror's gate. Fix: a 120 um
+   square reservoir, 64 degrees or more at every corner.
 
 ## Bench failures
 
@@ -89,3 +135,17 @@ simulations at the corner named.
 4. With abstol = 1e-13 and chgtol = 1e-16 set for every bench, the excursion deck stopped at the
    start of ARM on its sink ammeter; without them the discharge deck stopped at slow. Fix: only the
    discharge deck sets them.
+5. The settle and discharge decks reached their operating point only through ngspice's transient
+   fallback. Fix: both ramp the supplies from zero and start with uic; the discharge deck sets the
+   double layer's 0.5 V as the capacitor's initial condition and takes the time constant from 10 us.
+   At tt the settle bench then read 0.030 % and the discharge bench 106.8 us, against 0.025 % and
+   103 us before (schematic).
+6. With the regulator in place the stability deck's DC operating point failed at fast with n = 15 and
+   10 kOhm, and ngspice's default transient fallback (10 us) left the gate rails uncharged, so the
+   channel sank 34 nA. Fix: starting guesses for vgh, vf and vgl, and a 400 us fallback in the DC
+   decks.
+7. The stability deck's operating-point check required the sink current within 5 % of the code's
+   nominal current. At fast the untrimmed current is 4.6 % high at full scale and 5.1 % high at
+   code 1, so the check failed there although the operating point was right. Fix: the check asks
+   for the sink current within the untrimmed spread (12 %) and for the electrode to carry the sink
+   current within 1 %, which the control case with the plain 10 nF still fails.
