@@ -21,7 +21,8 @@ Vddl vddl 0 PWL(0 0 2u {vddl})
 Iref iref 0 1u
 Rref iref 0 10G
 
-* DIS pattern through 1 kOhm: current path off, SD on, one high side on
+* DIS pattern through 1 kOhm: current path off, one high side on. SD stays open until 150 us,
+* when the gate rails have charged, so the discharge starts from a settled bridge.
 Rt0 t0 0 1k
 Rt1 t1 0 1k
 Rt2 t2 0 1k
@@ -40,7 +41,8 @@ Vhs1 hs1 0 PWL(0 0 2u {vddl*pol})
 Vhs2 hs2 0 PWL(0 0 2u {vddl*(1-pol)})
 Rls1 ls1 0 1k
 Rls2 ls2 0 1k
-Rsd sd vddl 1k
+Vsd sd_s 0 PWL(0 0 150u 0 150.002u {vddl})
+Rsd sd_s sd 1k
 Rdump dump vddl 1k
 
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
@@ -63,17 +65,17 @@ let failed = 0
 foreach p 1 0
   alterparam pol=$p
   reset
-  tran 100n 600u 0 500n uic
-  * time constant from 10 us, once the supplies and the DIS pattern have settled
+  tran 100n 750u 0 500n uic
+  * time constant from 160 us, once SD has closed
   let vc = abs(v(ret) - v(dl))
-  meas tran vstart find vc at=10u
+  meas tran vstart find vc at=160u
   let vend = vstart/exp(1)
   let t_e = -1
-  meas tran t_e when vc=vend fall=1 td=10u
+  meas tran t_e when vc=vend fall=1 td=160u
   if t_e < 0
     let failed = 1
   end
-  let t_e = t_e - 10u
+  let t_e = t_e - 160u
   if t_e > tau_worst
     let tau_worst = t_e
   end

@@ -105,3 +105,26 @@ def test_extracted_netlist_replaces_schematic(tmp_path):
     replaced = hv_stress.save_list(deck, [extracted])
     assert ".save v(xr.net_7)" in replaced
     assert "xr.ga" not in replaced
+
+
+def test_window_leaves_out_earlier_samples(tmp_path):
+    names = ["time", "v(a)", "v(y)", "v(vdd)", "v(xdut.mid)"]
+    rows = [[0.0, 0.0, 0.0, 3.6, 0.0], [1e-6, 1.0, 1.0, 2.0, 0.5], [2e-6, 1.0, 1.5, 2.2, 0.5]]
+    write_raw(tmp_path / "hv.raw", names, rows)
+    subckts, top = hv_stress.parse(NETLIST)
+    devices = hv_stress.hv_devices(subckts, top)
+    waves = hv_stress.read_raw(tmp_path / "hv.raw")
+    assert hv_stress.worst_pair(devices, waves)[0] == pytest.approx(3.6)
+    later = hv_stress.window(waves, hv_stress.seconds("1u"))
+    assert hv_stress.worst_pair(devices, later)[0] == pytest.approx(1.2)
+
+
+def test_window_after_the_run_fails(tmp_path):
+    write_raw(tmp_path / "hv.raw", ["time", "v(a)"], [[0.0, 0.0], [1e-6, 1.0]])
+    with pytest.raises(hv_stress.StressError):
+        hv_stress.window(hv_stress.read_raw(tmp_path / "hv.raw"), 2e-6)
+
+
+def test_garbled_time_fails():
+    with pytest.raises(hv_stress.StressError):
+        hv_stress.seconds("15x0u")

@@ -134,6 +134,29 @@ def read_raw(path):
     return waves
 
 
+def window(waves, start):
+    """The waveforms from time start on; fail if the run ends before it."""
+    if start <= 0:
+        return waves
+    times = waves.get("time")
+    if times is None:
+        raise StressError("no time vector to cut the window from")
+    keep = times >= start
+    if not keep.any():
+        raise StressError(f"the run ends before {start} s")
+    return {name: trace[keep] for name, trace in waves.items()}
+
+
+def seconds(text):
+    """A time in seconds from a number with an optional u or m suffix."""
+    scale = {"u": 1e-6, "m": 1e-3}.get(text[-1:].lower(), 1.0)
+    number = text[:-1] if scale != 1.0 else text
+    try:
+        return float(number) * scale
+    except ValueError as error:
+        raise StressError(f"unreadable time {text!r}") from error
+
+
 def worst_pair(devices, waves):
     """The largest |V(a) - V(b)| over every pair of every device, with its device and pair."""
     zero = None
@@ -191,7 +214,7 @@ def save_list(deck, extracted=()):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(start=0.0):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = (folder / "run.sp").read_text()
     cells = folder / "cells.spice"
@@ -202,9 +225,10 @@ def main():
     raws = sorted(folder.glob(RAW_PATTERN))
     if not raws:
         raise StressError(f"no {RAW_PATTERN} in {folder}")
-    worst = max(worst_pair(devices, read_raw(raw)) + (raw.name,) for raw in raws)
+    worst = max(worst_pair(devices, window(read_raw(raw), start)) + (raw.name,) for raw in raws)
     peak, path, pair, name = worst
-    print(f"HV devices checked: {len(devices)} in {len(raws)} runs, worst {pair} of {path} in {name}")
+    print(f"HV devices checked: {len(devices)} in {len(raws)} runs from {start * 1e6:g} us, "
+          f"worst {pair} of {path} in {name}")
     print(f"hv_vmax = {peak:.4f}")
 
 
@@ -212,8 +236,12 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) >= 3 and sys.argv[1] == "--save-list":
             print(save_list(sys.argv[2], sys.argv[3:]), end="")
-        else:
+        elif len(sys.argv) == 3 and sys.argv[1] == "--from":
+            main(seconds(sys.argv[2]))
+        elif len(sys.argv) == 1:
             main()
+        else:
+            raise StressError("usage: hv_stress.py [--from TIME] | --save-list DECK [NETLIST ...]")
     except (StressError, OSError) as error:
         print(f"hv_stress: {error}", file=sys.stderr)
         sys.exit(1)
