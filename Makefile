@@ -6,12 +6,16 @@ CONFIG := signoff/junstim.toml
 
 all: build
 
-HV_BENCHES := pulse excursion discharge
+HV_BENCHES := pulse excursion discharge bridge bridge_dis
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice)
 	$(MAKE) -C logic cosim
 
 build/hv_save_%.spice: bench/%.spice tools/hv_stress.py analog/*.spice
+	mkdir -p build
+	python3 tools/hv_stress.py --save-list $< > $@
+
+build/hv_save_%.spice: bench/blocks/%.spice tools/hv_stress.py analog/*.spice
 	mkdir -p build
 	python3 tools/hv_stress.py --save-list $< > $@
 
