@@ -1,6 +1,6 @@
 * H-bridge switches
 
-.subckt hbridge sink stim ret ga1 gb1 ga2 gb2 s1 s2 o1 o2 od vgh vgl vdd vss
+.subckt hbridge sink stim ret ga1 gb1 ga2 gb2 s1 s2 l1 l2 od vgh vgl vdd vss
 
 * High sides, two PMOS in series. The VDD half sits in a VDD well, the
 * electrode half in a well tied to its electrode, so neither well needs a
@@ -22,20 +22,29 @@ XLS2 ret gl2 sink vss sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145
 * dump holds sink near vgh - V_T between phases
 XDU vdd gdu sink vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* Low-side and dump drivers from the shifters' late-rising o, so a low side
-* turns on only after the high side on its electrode is off.
-* first stage, minimum
-XG1A n1 o1 vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XG1B n1 o1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XG2A n2 o2 vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XG2B n2 o2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XGDA nd od vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGDB nd od vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* output stage between vgh and vgl, a few ns into the low-side gate
+* Low-side drivers. The first stage is current-starved and the MIM capacitor
+* adds Miller feedback, so a low-side gate rises in about 150 ns and falls in
+* about 200 ns. A faster edge couples enough charge through C_gd of the
+* switch to lift a floating electrode by 0.1 V at 10 kOhm. The short switches
+* sit at n1 and n2, so the fast l edges do not couple into them.
+XG1A n1 l1 nu1 vgh sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG1U nu1 vss vgh vgh sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG1B n1 l1 nd1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG1D nd1 vgh vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG1C gl1 n1 cap_cmim w=8u l=8u
 XG1P gl1 n1 vgh vgh sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XG1N gl1 n1 vgl vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG2A n2 l2 nu2 vgh sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG2U nu2 vss vgh vgh sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG2B n2 l2 nd2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG2D nd2 vgh vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG2C gl2 n2 cap_cmim w=8u l=8u
 XG2P gl2 n2 vgh vgh sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XG2N gl2 n2 vgl vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* dump driver from the late o, a few ns into the dump gate
+XGDA nd od vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGDB nd od vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGDP gdu nd vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGDN gdu nd vgl vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

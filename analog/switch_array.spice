@@ -22,6 +22,13 @@ Xfb2 gb2 gb2b p2 q2 ret vgl vgh vss float_shifter
 Xfs1 s1 s1b ps qs stim vgl vgh vss float_shifter
 Xfs2 s2 s2b ps qs ret vgl vgh vss float_shifter
 
+* Low-side commands from the fast ob, so a low-side gate starts its slow rise
+* a few ns after the edge, while the high side on its electrode still holds it.
+XL1P l1 ob1 vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL1N l1 ob1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XL2P l2 ob2 vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL2N l2 ob2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * switches
-Xhb sink stim ret ga1 gb1 ga2 gb2 s1 s2 o1 o2 od vgh vgl vdd vss hbridge
+Xhb sink stim ret ga1 gb1 ga2 gb2 s1 s2 l1 l2 od vgh vgl vdd vss hbridge
 .ends switch_array
