@@ -6,7 +6,7 @@ CONFIG := signoff/junstim.toml
 
 all: build
 
-HV_BENCHES := pulse excursion discharge startup
+HV_BENCHES := pulse excursion discharge startup bridge bridge_dis
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim
@@ -31,6 +31,10 @@ layout:
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/core.gds doc/core_layout.png
+
+build/hv_save_%.spice: bench/blocks/%.spice tools/hv_stress.py analog/*.spice
+	mkdir -p build
+	python3 tools/hv_stress.py --save-list $< > $@
 
 logic:
 	$(MAKE) -C logic test
