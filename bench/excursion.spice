@@ -29,13 +29,16 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vddl 1k
 
-* 1 MHz clock with rising edges at 0.25 us past each microsecond, 2 ns edges through 1 kOhm;
-* reset released at 3 us, start after the 1024-clock hold-off
-Vclk clk_s 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
+* Clock with 2 ns edges through 1 kOhm, reset released at 3 us. The clock runs at 4 MHz until
+* 280 us, which passes the sequencer's 1024-clock hold-off after reset in a quarter of the time,
+* and at 1 MHz from there, with rising edges 0.25 us past each microsecond. Start comes at 300 us.
+Vclk4 clk4 0 PWL(0 0 0.0625u 0 0.0645u {vddl} 0.1875u {vddl} 0.1895u 0 0.25u 0) r=0u
+Vclk1 clk1 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
+Bclk clk_s 0 V = time < 280u ? v(clk4) : v(clk1)
 Rclk clk_s clk 1k
 Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl})
 Rrst rst_s rst_n 1k
-Vstart start_s 0 PWL(0 0 1030u 0 1030.002u {vddl} 1031u {vddl} 1031.002u 0)
+Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
 Rstart start_s start 1k
 
 Xseq clk rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump vddl 0
@@ -61,7 +64,7 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
-tran 50n 1180u 0 200n uic
+tran 50n 450u 0 200n uic
 write hv.raw
 
 let iel = i(vel)
@@ -103,8 +106,8 @@ if t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 and t_sd > 0
   let t_c = t_sd - 20n
   meas tran vc_sd find vc at=$&t_c
   let net_pct = abs(vc_sd)*10e-9/5.25e-9*100
-  meas tran peak1 max vhigh1 from=10u to=1180u
-  meas tran peak2 max vhigh2 from=10u to=1180u
+  meas tran peak1 max vhigh1 from=10u to=450u
+  meas tran peak2 max vhigh2 from=10u to=450u
   let v_peak = peak1
   if peak2 > peak1
     let v_peak = peak2
