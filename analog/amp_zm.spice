@@ -18,7 +18,10 @@ XP1 nd nd vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2 o nd vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output follower drives the gates of M1 and M2
-XF vdd o g vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XF fd o g vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Follower supply, on only while ib_zm carries bias. With en low o is not held firmly, and the
+* follower would otherwise drive tens of uA into XNOFF.
+XFS fd ib_zm vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Miller compensation across the g-to-y stage, nulling resistor for the zero
 XCC ocz yc cap_cmim w=48u l=48u

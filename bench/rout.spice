@@ -34,6 +34,8 @@ Xrails vgh vgl ib_rail vdd 0 gate_rails
 Vsink sink 0 1.5
 
 .options method=gear reltol=1e-4
+* starting guesses for the rails, without which Newton can lose the regulator's operating point
+.nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}
 .control
 set num_threads=1
 * the gate rails take about 150 us to charge their reservoirs, so a transient operating point, if

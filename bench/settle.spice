@@ -26,21 +26,22 @@ Rn1 n1 vddl 1k
 Rn2 n2 vddl 1k
 Rn3 n3 vddl 1k
 
-* IDLE until 5 us, then the cathodic sequence: ARM at 5 us, ls1 at 20.5 us, phase from 21 us to
-* 71 us, 2 ns edges through 1 kOhm; the IDLE levels follow VDDL up
-Ven en_s 0 PWL(0 0 5u 0 5.002u {vddl})
+* IDLE until 200 us, while the gate rails and the supply regulator settle, then the cathodic
+* sequence: ARM at 200 us, ls1 at 215.5 us, phase from 216 us to 266 us, 2 ns edges through
+* 1 kOhm; the IDLE levels follow VDDL up
+Ven en_s 0 PWL(0 0 200u 0 200.002u {vddl})
 Ren en_s en 1k
-Vph ph_s 0 PWL(0 0 21u 0 21.002u {vddl} 71u {vddl} 71.002u 0)
+Vph ph_s 0 PWL(0 0 216u 0 216.002u {vddl} 266u {vddl} 266.002u 0)
 Rph ph_s phase 1k
-Vhs1 hs1_s 0 PWL(0 0 2u {vddl} 5.5u {vddl} 5.502u 0)
+Vhs1 hs1_s 0 PWL(0 0 2u {vddl} 200.5u {vddl} 200.502u 0)
 Rhs1 hs1_s hs1 1k
 Rhs2 hs2 vddl 1k
-Vls1 ls1_s 0 PWL(0 0 20.5u 0 20.502u {vddl} 71.5u {vddl} 71.502u 0)
+Vls1 ls1_s 0 PWL(0 0 215.5u 0 215.502u {vddl} 266.5u {vddl} 266.502u 0)
 Rls1 ls1_s ls1 1k
 Rls2 ls2 0 1k
-Vsd sd_s 0 PWL(0 0 2u {vddl} 5.5u {vddl} 5.502u 0)
+Vsd sd_s 0 PWL(0 0 2u {vddl} 200.5u {vddl} 200.502u 0)
 Rsd sd_s sd 1k
-Vdump dump_s 0 PWL(0 0 2u {vddl} 20.5u {vddl} 20.502u 0 71.5u 0 71.502u {vddl})
+Vdump dump_s 0 PWL(0 0 2u {vddl} 215.5u {vddl} 215.502u 0 266.5u 0 266.502u {vddl})
 Rdump dump_s dump 1k
 
 Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink
@@ -57,11 +58,11 @@ Rf dl stim 10G
 .control
 set num_threads=1
 save i(vel) v(sink)
-tran 20n 71u 0 50n uic
+tran 20n 266u 0 50n uic
 let iel = i(vel)
-meas tran imean avg iel from=66u to=71u
-meas tran imax max iel from=23u to=71u
-meas tran imin min iel from=23u to=71u
+meas tran imean avg iel from=261u to=266u
+meas tran imax max iel from=218u to=266u
+meas tran imin min iel from=218u to=266u
 if imean > 1e-6
   let dev_hi = imax - imean
   let dev_lo = imean - imin

@@ -3,8 +3,10 @@
 Junstim is one biphasic current-stimulator channel for IHP SG13G2. It sinks I_stim = m·n·I_ref from
 the electrode pair through an H-bridge, with m = 1 to 7 (mcode) and n = 1 to 15 (ncode), so 1 to
 105 uA from the 1 uA reference. A phase sequencer on the 1.2 V rail runs each pulse from a 1 MHz
-clock. Every figure below is a schematic simulation with estimated wire loads, run by `signoff`
-on the bench named beside it; no layout is drawn yet and no figure comes from the model.
+clock. Every figure below is a schematic simulation with estimated wire loads from the first cut
+of the channel, run by `signoff` on the bench named beside it. The channel has since changed (a
+regulated supply for the current path, a 1 to 2 fold, a drawn core), so for current figures use the
+results table of the README, which names the run behind each one.
 
 ## Operation
 

@@ -33,6 +33,12 @@ simulations at the corner named.
    follower bias 6 uA, 3 pF on y, nulling resistor 33 kOhm, which gave at least 59 degrees at slow,
    75 at tt and 71 at fast.
 
+4. After the regulated supply and the fold change, the worst margin was 59.8 degrees at tt with a
+   4u/1u follower, and 42 degrees at slow full scale with a 1u/2u follower, whose weak gm let the
+   loop gain peak back above 0 dB at 3.6 MHz (bench stb). Fix: a 2u/2u pair, which lowers the OTA's
+   transconductance, a 48 um square Miller capacitor and a 2u/1u follower at 6 uA: at least 64
+   degrees at every code, load and corner on the schematic (bench stb at tt, slow and fast).
+
 ## Supply current in DIS (pulse, row supply_current)
 
 1. The pulse bench drew about 310 uA from VDD through DIS, with no electrode current. Cause: with en
@@ -112,6 +118,22 @@ simulations at the corner named.
    the drawn switch row (DRC). Fix: the n-DAC switches stay at the kit's minimum length, and the
    m-DAC switches are half their earlier width. Code 1 still reads about 2.8 % above full scale's
    untrimmed error at fast (bench stb); the HV switch needs its own place in the layout.
+
+## Idle current and the start of the Z_m loop (pulse, startup, rows supply_current and pulse_hv_vmax)
+
+1. With o held at 0 V by a strong switch while en is low, the channel drew 50 uA in IDLE (operating
+   point of bench fs with en low, tt). Cause: y and vref sit near 2 V in IDLE, so the unbiased pair
+   conducts from the OTA's load into o and the switch, 38 uA. A switch in the load's source stopped
+   the current but left the load's gate at 0 V, and when en rose the load kicked o up and, through
+   the Miller capacitor, y to 3.2 V at fast. Tying the tail to vref did not stop the pair (it
+   conducts towards o), and cutting the pair's output side stopped the current but gave 3.14 V on
+   y at fast and 11.6 us at slow. Fix as built: a long pull-down on o (0.3u/20u), which limits the
+   IDLE current through the pair to 0.1 to 1 uA; IDLE draws 10 to 11 uA in all at tt.
+2. With that pull-down, the pulse bench at tt still lifted y to 3.10 V about 0.7 us after ARM
+   began: o rose 1.6 V in 0.5 us as P_o charged y with M1 still off, and the Miller capacitor
+   carried the rise back onto y. The start-up bench did not show it (2.73 V at tt). Not fixed; the
+   figures of the pulse rows are in signoff/pending. The next attempt is a start of o nearer its
+   working level, or a Miller capacitor returned to a node that does not float while en is low.
 
 ## Supply regulator stability (stb, row phase_margin_vf)
 
