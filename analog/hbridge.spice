@@ -26,21 +26,23 @@ XDU vdd gdu sink vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd
 * adds Miller feedback, so a low-side gate rises in about 150 ns and falls in
 * about 200 ns. A faster edge couples enough charge through C_gd of the
 * switch to lift a floating electrode by 0.1 V at 10 kOhm. The short switches
-* sit at n1 and n2, so the fast l edges do not couple into them.
+* sit at n1 and n2, so the fast l edges do not couple into them. The pull-down
+* to vgl is narrow because it conducts through each slow edge, and what it
+* draws from vgh lifts vgl and with it the on high sides' gates.
 XG1A n1 l1 nu1 vgh sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG1U nu1 vss vgh vgh sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG1B n1 l1 nd1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG1D nd1 vgh vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG1C gl1 n1 cap_cmim w=8u l=8u
 XG1P gl1 n1 vgh vgh sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XG1N gl1 n1 vgl vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG1N gl1 n1 vgl vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XG2A n2 l2 nu2 vgh sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG2U nu2 vss vgh vgh sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG2B n2 l2 nd2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG2D nd2 vgh vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG2C gl2 n2 cap_cmim w=8u l=8u
 XG2P gl2 n2 vgh vgh sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XG2N gl2 n2 vgl vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG2N gl2 n2 vgl vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dump driver from the late o, a few ns into the dump gate
 XGDA nd od vgh vgh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
