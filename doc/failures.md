@@ -89,11 +89,18 @@ simulations at the corner named.
    start-up bench now reads at most 2.90 V at fast and 2.75 V at slow from IDLE through start-up
    (schematic, harness runs).
 
-## Electrode peak above VDD (excursion, row excursion_v_peak)
+## Electrode peak above VDD (excursion and pulse, rows excursion_v_peak and pulse_v_peak)
 
-1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against the 0.53 V the plan
-   allows. The double layer holds 0.526 V; the rest is a kick at the bridge swap. Not analysed
-   yet; the row is on the pending list.
+1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against 0.53 V, and at
+   10 kOhm the pulse waveforms reached VDD + 0.63 V. The double layer holds 0.526 V; the rest was a
+   kick at the swap. Cause (bridge block bench): the low side of the second phase turned on with a
+   fast gate edge, and its C_gd carried about 0.1 V onto the floating electrode at 10 kOhm; one
+   high side also began to turn on 46 ns after the edge, before the other was off. Fix: current-
+   starved low-side drivers with a small Miller capacitor (60 ns rise, 200 ns fall), low-side
+   commands from the shifters' fast output, and a longer limiter in the high-side shifter (about
+   100 ns turn-on). With the drawn core the pulse bench reads 0.529 V at tt and 0.527 V at slow, but
+   0.552 V at fast, and the excursion bench 0.524 to 0.530 V at tt and slow and 0.549 V at fast
+   (CI run before the last). Not closed at fast; the row is on the pending list.
 
 ## Supply current (pulse, row supply_current)
 
@@ -101,8 +108,19 @@ simulations at the corner named.
    of the second phase drew 56.6 to 57.6 uA (bench pulse at tt, before the fix), so the start-up
    transient was not the cause but the DC current: the fold diode and M1 carried 15 uA each. Fix:
    N_ref is two unit devices, so the fold diode carries n*I_t/2, and the fold is 1 to 2, so M1 keeps
-   n*I_t. The A_v and Z_m feeds moved to vf, and the Z_m follower's supply switch went away. The
-   regulator adds 3 uA (tail and bleed). The figures after the fix are in the README.
+   n*I_t. The regulator adds 2 uA (1 uA tail, 1 uA bleed); the guard's vcas and keeper copies now
+   run at 0.5 uA. The pulse bench at tt then reads 54.3 uA (extracted core): 49.6 uA in each window
+   of the phases, and 54.3 uA in the first microseconds of ARM and DIS, where the n-DAC's gate
+   capacitance (about 5 pF on it) charges from VDDL and the bridge's drivers switch. A 3 uA follower
+   and a 1 uA regulator tail with a 100 to 1 mirror were tried and dropped: the first let the Z_m
+   output reach its floor at fast with n = 1, the second left the regulator's margin at 40 degrees.
+   The 50 uA aim is not reached; the locked 60 uA row is met.
+
+## Untrimmed full scale at fast (pulse, row function_corners)
+
+1. The pulse bench runs at trim code 16. At fast the full scale now reads 4.4 % high (109.6 uA at
+   bench stb and startup, fast) against 0.2 % in the first cut, so the worst phase charge is 4.41 %
+   against 4 %. The trimmed rows are not affected. Not analysed yet; the row is on the pending list.
 
 ## Z_m output swing and the fold at fast, code 1 (stb, startup)
 
@@ -129,11 +147,14 @@ simulations at the corner named.
    conducts towards o), and cutting the pair's output side stopped the current but gave 3.14 V on
    y at fast and 11.6 us at slow. Fix as built: a long pull-down on o (0.3u/20u), which limits the
    IDLE current through the pair to 0.1 to 1 uA; IDLE draws 10 to 11 uA in all at tt.
-2. With that pull-down, the pulse bench at tt still lifted y to 3.10 V about 0.7 us after ARM
-   began: o rose 1.6 V in 0.5 us as P_o charged y with M1 still off, and the Miller capacitor
-   carried the rise back onto y. The start-up bench did not show it (2.73 V at tt). Not fixed; the
-   figures of the pulse rows are in signoff/pending. The next attempt is a start of o nearer its
-   working level, or a Miller capacitor returned to a node that does not float while en is low.
+2. With that pull-down alone, o settled near 1.4 V in IDLE instead of 0 V (the pull-down is weaker
+   than the pair), the follower drove 34 uA into XNOFF (48 uA in IDLE), and at the start of ARM the
+   pulse bench at tt lifted y to 3.10 V: o rose from its idle level as P_o charged y with M1 still
+   off, and the Miller capacitor carried the rise back onto y. Fix: the follower's supply switch of
+   the first cut is back (an HV PMOS gated by the Z_m bias), so the follower cannot conduct while
+   en is low. IDLE then draws 10.3 uA (operating point of bench fs with en low, tt), the start-up
+   bench settles in 2.2 to 6.9 us with at most 2.89 V on any HV pair (harness runs at slow and fast,
+   codes 1 and 105), and the pulse bench at tt reads 2.84 V from 150 us on.
 
 ## Supply regulator stability (stb, row phase_margin_vf)
 
