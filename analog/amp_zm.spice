@@ -29,10 +29,9 @@ XRZ o ocz vss rhigh w=0.5u l=12u
 * y to ground, so the g-to-y stage has no gain left at the follower's peaking near 30 MHz
 XCY yc vss cap_cmim w=45u l=45u
 
-* Hold o and g low while en is low. The follower then cannot fight XNOFF, and when en rises g
-* starts from 0 V and follows the OTA's slew instead of jumping to a floating o. The pull-down on o
-* is a long device: with y and vref near 2 V the unbiased pair carries whatever it sinks from the
-* load, so it stays at 0.1 to 1 uA, and the OTA's nodes stay near their working levels.
+* Hold g low and pull o down while en is low, so g starts from 0 V when en rises. The pull-down
+* on o is a long device: y and vref sit near 2 V, so the unbiased pair passes whatever it sinks
+* from the load, here 0.1 to 1 uA, and o rests near 1.4 V instead of near the supply.
 XNOFF g en_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOFF o en_n vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP en_n en vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

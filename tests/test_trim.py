@@ -92,3 +92,16 @@ def test_deck_sets_trim_pins():
 def test_simulate_fails_on_garbled_deck(tmp_path):
     with pytest.raises(trim.MeasurementError):
         trim.simulate("* garbled\nXbad 1 2 nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, "bad")
+
+
+def test_node_voltages_known_answer():
+    text = "isink = 1.05e-04\nxdut.vf = 2.6\nvsink#branch = -1.0e-4\nvgh = 2.7e+00\nnot a line\n"
+    assert trim.node_voltages(text) == {"xdut.vf": 2.6, "vgh": 2.7}
+
+
+def test_nodeset_lines_cover_every_node():
+    guess = {f"n{index}": index * 0.1 for index in range(8)}
+    lines = trim.nodeset(guess)
+    assert len(lines) == 2
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert sum(line.count("=") for line in lines) == 8

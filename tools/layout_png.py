@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def main():

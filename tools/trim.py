@@ -15,6 +15,7 @@ TRIM_VDDL = 1.2
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NODE = re.compile(r"^\s*([a-z][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MeasurementError(RuntimeError):
@@ -62,8 +63,32 @@ def search_code(measure, target_a=FULL_SCALE_A, bits=TRIM_BITS):
     return code + 1 if above < below else code
 
 
-def deck(code, header, netlist, temp=None, vdd=None, vddl=None):
-    """A DC deck of the current sink at full scale with the sink held at 1.5 V."""
+def node_voltages(text, skip=("isink",)):
+    """The node voltages that ngspice's 'print all' printed after an operating point.
+
+    Branch currents (names with #), the bench's own figures (skip) and lines the pattern does not
+    read are left out.
+    """
+    nodes = {}
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if match and "#" not in match.group(1) and match.group(1) not in skip:
+            nodes[match.group(1)] = float(match.group(2))
+    return nodes
+
+
+def nodeset(guess):
+    """.nodeset lines that start the next operating point from an earlier one."""
+    items = [f"v({name})={value:.6g}" for name, value in sorted(guess.items())]
+    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None):
+    """A DC deck of the current sink at full scale with the sink held at 1.5 V.
+
+    guess holds the node voltages of an earlier run; Newton then starts near the answer, which
+    saves the transient operating point that the gate rails otherwise need.
+    """
     lines = [
         "* full-scale current at one trim code",
         f".include {header}",
@@ -92,7 +117,9 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None):
         "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink",
         "Xrails vgh vgl ib_rail vdd 0 gate_rails",
         "Vsink sink 0 1.5",
-        ".nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}",
+    ]
+    lines += nodeset(guess) if guess else [".nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}"]
+    lines += [
         ".options method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
@@ -100,6 +127,7 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None):
         "op",
         "let isink = -i(vsink)",
         "print isink",
+        "print all",
         ".endc",
         ".end",
     ]
@@ -128,14 +156,19 @@ def bench():
     shutil.copy(spiceinit, folder / ".spiceinit")
     os.environ["PDK"] = "ihp-sg13g2"
 
+    guess = {}
+
     def measure(code):
-        text = deck(code, header, netlist, TRIM_TEMP, TRIM_VDD, TRIM_VDDL)
-        current = read_figure(simulate(text, folder, f"trim_{code:02d}"), "isink")
+        text = deck(code, header, netlist, TRIM_TEMP, TRIM_VDD, TRIM_VDDL, guess)
+        output = simulate(text, folder, f"trim_{code:02d}")
+        current = read_figure(output, "isink")
+        guess.update(node_voltages(output))
         print(f"trim code {code:2d}: {current * 1e6:.3f} uA", flush=True)
         return current
 
     code = search_code(measure)
-    final = read_figure(simulate(deck(code, header, netlist), folder, "corner"), "isink")
+    final = read_figure(simulate(deck(code, header, netlist, guess=guess), folder, "corner"),
+                        "isink")
     print(f"code = {code}")
     print(f"fs_err_pct = {error_pct(final):.4f}")
 

@@ -91,16 +91,32 @@ simulations at the corner named.
 
 ## Electrode peak above VDD (excursion and pulse, rows excursion_v_peak and pulse_v_peak)
 
-1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against 0.53 V, and at
-   10 kOhm the pulse waveforms reached VDD + 0.63 V. The double layer holds 0.526 V; the rest was a
-   kick at the swap. Cause (bridge block bench): the low side of the second phase turned on with a
-   fast gate edge, and its C_gd carried about 0.1 V onto the floating electrode at 10 kOhm; one
-   high side also began to turn on 46 ns after the edge, before the other was off. Fix: current-
-   starved low-side drivers with a small Miller capacitor (60 ns rise, 200 ns fall), low-side
-   commands from the shifters' fast output, and a longer limiter in the high-side shifter (about
-   100 ns turn-on). With the drawn core the pulse bench reads 0.529 V at tt and 0.527 V at slow, but
-   0.552 V at fast, and the excursion bench 0.524 to 0.530 V at tt and slow and 0.549 V at fast
-   (CI run before the last). Not closed at fast; the row is on the pending list.
+1. At 1 kOhm + 10 nF the lifted electrode reached VDD + 0.550 to 0.554 V against 0.53 V, and the
+   pulse bench showed VDD + 0.63 V at 10 kOhm, while the double layer holds 0.525 V. Cause: at the
+   swap into the second phase the low side of the lifted electrode turned on about 50 ns after the
+   edge, after the other high side had lifted the electrode, and its gate rose from vgl to vgh in
+   1.8 ns. The 35 fC that went through C_gd of the 120 um switch landed on the electrode while it
+   floated behind the load resistance. A one-swap deck of the switch array showed it: holding LS2
+   off at the swap, and nothing else, took the peak from 0.6375 to 0.5250 V at 10 kOhm and from
+   0.5532 to 0.5250 V at 1 kOhm. Fix: the low-side commands come from the shifters' fast ob, and a
+   current-starved first stage with an 8 x 8 um MIM Miller capacitor makes the low-side gate rise
+   in about 150 ns. The pull-down to vgl is 0.5 um wide, because at 2 um it conducted through each
+   slow edge and lifted vgl by 70 mV at slow. The excursion peak then read 0.5245 to 0.5266 V at tt,
+   slow and fast, both polarities, and the bridge bench 0.5286 to 0.5290 V at 10 kOhm (schematic,
+   benches excursion and bridge, with the current path of the first cut). With the regulated
+   current path and the drawn core, a run without the narrower pull-down read 0.552 V at fast in
+   the pulse bench and 0.549 V in the excursion bench; the CI figures with it are in the README.
+
+## High sides conducting together at the swap (bench bridge)
+
+1. In the bridge bench at tt the double layer loses about 2 pC at 1 kOhm at the swap, against the
+   1.0 pC the plan gives the bridge; the excursion row holds (0.007 to 0.012 %). Cause: the high
+   side turning on starts to conduct about 46 ns after the edge, while the one turning off needs up
+   to 57 ns, because its gate rests at a level that depends on history (0.94 to 1.22 V) and the
+   float shifter's weak pull-up recharges it slowly. A 36 um limiter in the shifter moved the
+   turn-on to 81 to 124 ns and cut the bridge charge to 0.005 to 0.33 pC, but both electrodes then
+   dipped about 1 V while floating, the supply current rose to 60.4 uA and the discharge deck lost
+   its operating point at tt. Not fixed.
 
 ## Supply current (pulse, row supply_current)
 
@@ -182,12 +198,20 @@ simulations at the corner named.
    fallback. Fix: both ramp the supplies from zero and start with uic; the discharge deck sets the
    double layer's 0.5 V as the capacitor's initial condition and takes the time constant from 10 us.
    At tt the settle bench then read 0.030 % and the discharge bench 106.8 us, against 0.025 % and
-   103 us before (schematic).
+   103 us before (schematic). Once the current path ran from the regulated supply, the settle
+   bench at slow read 99.99 % (CI run before the last): its phase began 21 us after the supply
+   ramp, before the gate rails and vf had settled. The deck now holds IDLE for 200 us; two samples
+   at slow then read 0.17 to 0.19 %. The discharge deck likewise keeps SD open until 150 us.
 6. With the regulator in place the stability deck's DC operating point failed at fast with n = 15 and
    10 kOhm, and ngspice's default transient fallback (10 us) left the gate rails uncharged, so the
    channel sank 34 nA. Fix: starting guesses for vgh, vf and vgl, and a 400 us fallback in the DC
    decks.
-7. The stability deck's operating-point check required the sink current within 5 % of the code's
+7. The bridge block benches included the analog files through one machine's path and loaded the
+   models themselves, and their own .param vdd=3.3 vddl=1.2 came after the corner's parameters, so
+   their slow and fast runs used the tt supplies. Fix: both decks include through $ROOT, leave
+   models and supplies to signoff, and take their HV pairs with tools/hv_stress.py from hv.raw,
+   written from 60 us and 55 us on, after the rails settle.
+8. The stability deck's operating-point check required the sink current within 5 % of the code's
    nominal current. At fast the untrimmed current is 4.6 % high at full scale and 5.1 % high at
    code 1, so the check failed there although the operating point was right. Fix: the check asks
    for the sink current within the untrimmed spread (12 %) and for the electrode to carry the sink
