@@ -29,19 +29,28 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vddl 1k
 
-* Clock with 2 ns edges through 1 kOhm, reset released at 3 us. The clock runs at 4 MHz until
-* 280 us, which passes the sequencer's 1024-clock hold-off after reset in a quarter of the time,
-* and at 1 MHz from there, with rising edges 0.25 us past each microsecond. Start comes at 300 us.
-Vclk4 clk4 0 PWL(0 0 0.0625u 0 0.0645u {vddl} 0.1875u {vddl} 0.1895u 0 0.25u 0) r=0u
-Vclk1 clk1 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
-Bclk clk_s 0 V = time < 280u ? v(clk4) : v(clk1)
+* The sequencer's 1024-clock hold-off after reset passes on a digital 4 MHz clock from 5 us to
+* 280.1 us, because every edge of an analog clock costs about seven time steps of the whole
+* channel. From 280.25 us the clock is 1 MHz with 2 ns edges through 1 kOhm, rising 0.25 us past
+* each microsecond. Reset is released at 3 us and start comes at 300 us.
+Vfast fast_s 0 PWL(0 0 5u 0 5.002u {vddl} 280.1u {vddl} 280.102u 0)
+Afast [fast_s] [d_fast_on] fast_level
+Voscrate oscrate 0 1
+Aosc oscrate d_osc clock4
+Agate [d_osc d_fast_on] d_fast gate
+.model fast_level adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
+.model clock4 d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
+.model gate d_and
+Vclk clk_s 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) td=280u r=0u
 Rclk clk_s clk 1k
 Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl})
 Rrst rst_s rst_n 1k
 Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
 Rstart start_s start 1k
 
-Xseq clk rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump vddl 0
+Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump
++ vddl 0
 + sequencer_cosim anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump

@@ -1,7 +1,9 @@
 * Sequencer in d_cosim
 
-* Sequencer in Icarus, pulse settings as parameters; outputs at VDDL levels for the kit's buffers
-.subckt sequencer_cosim clk rst_n start busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1 nsw0
+* Sequencer in Icarus, pulse settings as parameters; outputs at VDDL levels for the kit's buffers.
+* The clock is clk, through the input hysteresis, or-ed with the digital clock d_fast. A bench
+* passes long idle stretches with d_fast, because a digital clock forces no analog time steps.
+.subckt sequencer_cosim clk d_fast rst_n start busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1 nsw0
 + hs1 hs2 ls1 ls2 sd dump vddl vss
 + anodic_first=0 mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
@@ -55,7 +57,8 @@ ainv_clk clk_low clk_under inverter
 ainv_rst_n rst_n_low rst_n_under inverter
 ainv_start start_low start_under inverter
 apull enable pullup
-alatch_clk clk_high clk_under enable NULL NULL d_clk NULL schmitt
+alatch_clk clk_high clk_under enable NULL NULL d_clk_pin NULL schmitt
+aclk [d_clk_pin d_fast] d_clk or_gate
 alatch_rst_n rst_n_high rst_n_under enable NULL NULL rst_n_level NULL schmitt
 alatch_start start_high start_under enable NULL NULL d_start NULL schmitt
 

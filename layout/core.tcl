@@ -433,7 +433,7 @@ place_row $ypn 0 [list \
     {2 mrep sg13_hv_nmos {w 1 l 1}} \
     {4 ncopy sg13_lv_nmos {w 1 l 20}} \
     {2 nrep sg13_lv_nmos {w 1 l 20}} \
-    [list 2 wn sg13_lv_nmos [list w 0.3 l 20 {*}$tiny]] \
+    [list 2 wn sg13_lv_nmos [list w 2 l 20 {*}$tiny]] \
     [list 3 ss sg13_lv_nmos [list w 0.3 l 0.13 {*}$tiny]] \
     [list 3 vn sg13_lv_nmos [list w 0.3 l 0.13 {*}$tiny]] \
 ]
@@ -508,7 +508,7 @@ rail_pin vddl [expr {[sx pp 1] + 1.3}] $rail_y
 rect nwell [expr {[sx pp 0] - 2.6}] [expr {$ypp - 2.1}] [expr {[right pp] + 0.8}] [expr {$ypp + 1.3}]
 
 # put the LV inverter PMOS on a VDDL well
-foreach {name drain gate} {wp w it vp wb w} {
+foreach {name drain gate} {wp w vss vp wb w} {
     tiny_drain_pin $drain $name
     tiny_gate_pin $gate $name
     source_stub $name $rail_y
@@ -516,7 +516,7 @@ foreach {name drain gate} {wp w it vp wb w} {
 hrail well $rail_y [left wp] [expr {[right vp] + 2.0}]
 rail_pin vddl [expr {[right vp] + 1.6}] $rail_y
 rect nwell [expr {[left wp] - 1.2}] [expr {$rail_y - 0.6}] [expr {[right vp] + 2.8}] [expr {$ypp + 1.3}]
-set top [channel [expr {$ypp + $fold_w / 2.0 + 1.2}] [list y vref $hv_supply pk vcg vddl wb it w]]
+set top [channel [expr {$ypp + $fold_w / 2.0 + 1.2}] [list y vref $hv_supply pk vcg vddl wb vss w]]
 
 # draw the n-DAC array: N_ref and the units in common centroid inside a ring of dummies
 puts "drawing the n-DAC array"

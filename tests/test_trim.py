@@ -105,3 +105,49 @@ def test_nodeset_lines_cover_every_node():
     assert len(lines) == 2
     assert all(line.startswith(".nodeset ") for line in lines)
     assert sum(line.count("=") for line in lines) == 8
+
+
+HEADER = """* fast temp=85 vdd=3.6 vddl=1.32 sample 1
+.lib models/cornerMOSlv.lib mos_ff_mismatch
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.param vdd=3.6
+.param vddl=1.32
+"""
+
+
+def test_die_key_ignores_temperature_supplies_and_title():
+    other = HEADER.replace("85", "0").replace("3.6", "3.0").replace("1.32", "1.08")
+    assert trim.die_key(HEADER, "netlist") == trim.die_key(other, "netlist")
+
+
+def test_die_key_follows_seed_process_and_netlist():
+    key = trim.die_key(HEADER, "netlist")
+    assert trim.die_key(HEADER.replace("seed=1", "seed=2"), "netlist") != key
+    assert trim.die_key(HEADER.replace("mos_ff", "mos_ss"), "netlist") != key
+    assert trim.die_key(HEADER, "netlist with one more device") != key
+
+
+def test_shared_search_runs_once_per_key(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return 14, {"vgh": 2.5}
+
+    first = trim.shared_search(tmp_path, "die1", search)
+    second = trim.shared_search(tmp_path, "die1", search)
+    third = trim.shared_search(tmp_path, "die2", search)
+    assert first == (14, {"vgh": 2.5}, False)
+    assert second == (14, {"vgh": 2.5}, True)
+    assert third[2] is False
+    assert len(calls) == 2
+
+
+def test_shared_search_keeps_nothing_after_a_failure(tmp_path):
+    def failing():
+        raise trim.MeasurementError("isink: not printed")
+
+    with pytest.raises(trim.MeasurementError):
+        trim.shared_search(tmp_path, "die1", failing)
+    assert not (tmp_path / "die1.json").exists()

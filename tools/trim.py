@@ -1,5 +1,8 @@
 """Trim search for the full-scale current."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -81,6 +84,45 @@ def nodeset(guess):
     """.nodeset lines that start the next operating point from an earlier one."""
     items = [f"v({name})={value:.6g}" for name, value in sorted(guess.items())]
     return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def die_key(header_text, *sources):
+    """A key for one die: the header without its temperature, supplies and title, and the sources.
+
+    The corner's models, the mismatch seed and the netlist decide the trim code; the conditions
+    the run is judged at do not, because the search always runs at 27 C and 3.3 V.
+    """
+    digest = hashlib.sha256()
+    for line in header_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() == ".temp":
+            continue
+        if words[0].lower() == ".param" and re.match(r"(vdd|vddl)\s*=", " ".join(words[1:]), re.I):
+            continue
+        digest.update(line.encode() + b"\n")
+    for text in sources:
+        digest.update(b"\0" + text.encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_search(folder, key, search):
+    """Run search once per key in folder; later callers with the same key read its result.
+
+    The runs of one signoff check work side by side, so the first holds a lock while it searches.
+    A result is the trim code with the node voltages of its last operating point.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result_path.exists():
+            result = json.loads(result_path.read_text())
+            return result["code"], result["nodes"], True
+        code, nodes = search()
+        temporary = folder / f"{key}.tmp"
+        temporary.write_text(json.dumps({"code": code, "nodes": nodes}))
+        temporary.replace(result_path)
+        return code, nodes, False
 
 
 def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None):
@@ -166,7 +208,16 @@ def bench():
         print(f"trim code {code:2d}: {current * 1e6:.3f} uA", flush=True)
         return current
 
-    code = search_code(measure)
+    def search():
+        return search_code(measure), guess
+
+    # search once per die: every run of one corner and sample shares its code
+    sources = [Path(header).read_text(), Path(netlist).read_text(), deck(0, "", "", guess={})]
+    sources += [(ROOT / "analog" / name).read_text() for name in ("isink.spice", "core.spice")]
+    key = die_key(*sources)
+    code, guess, reused = shared_search(folder.parent / "codes", key, search)
+    if reused:
+        print(f"trim code {code:2d}: found by this die's search at 27 C and 3.3 V in another run")
     final = read_figure(simulate(deck(code, header, netlist, guess=guess), folder, "corner"),
                         "isink")
     print(f"code = {code}")

@@ -11,12 +11,14 @@ vmid mid 0 {vddl/2}
 * breakpoint at the end of some rising edges (ngspice 45), which delays them by up to 10 ns.
 vclk clk_s 0 pwl(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) r=0u
 rclk clk_s clk 1k
+azero d_zero zero
+.model zero d_pulldown
 vrst rst_s 0 pwl(0 0 1u 0 1.002u {vddl})
 rrst rst_s rst_n 1k
 vstart start_s 0 pwl(0 0 1030u 0 1030.002u {vddl} 1031u {vddl} 1031.002u 0)
 rstart start_s start 1k
 
-xseq clk rst_n start q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2 q_nsw1
+xseq clk d_zero rst_n start q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2 q_nsw1
 + q_nsw0 q_hs1 q_hs2 q_ls1 q_ls2 q_sd q_dump vddl 0 sequencer_cosim
 + anodic_first=0 mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 

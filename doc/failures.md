@@ -132,11 +132,23 @@ simulations at the corner named.
    output reach its floor at fast with n = 1, the second left the regulator's margin at 40 degrees.
    The 50 uA aim is not reached; the locked 60 uA row is met.
 
-## Untrimmed full scale at fast (pulse, row function_corners)
+## Full scale at fast (pulse and trim, rows function_corners and full_scale_trimmed)
 
 1. The pulse bench runs at trim code 16. At fast the full scale now reads 4.4 % high (109.6 uA at
    bench stb and startup, fast) against 0.2 % in the first cut, so the worst phase charge is 4.41 %
    against 4 %. The trimmed rows are not affected. Not analysed yet; the row is on the pending list.
+2. The error follows VDDL, not the process: at fast, 27 C and code 14 the full scale read 104.81 uA
+   at VDDL 1.2 V and 109.49 uA at 1.32 V (operating point of the trim deck, extracted core), and the
+   trim bench's fast run at 85 C, 3.6 V and 1.32 V read +3.85 % after trim. Cause: the inverter that
+   hands the cascode gate vcg back to the replica stack had a pull-up PMOS gated by it, so its
+   V_SG was VDDL - V(it), close to threshold. At 1.32 V its current exceeded the 75 nA of the
+   pull-down at the final current, at every corner, so vcg stayed tied to VDDL, the cascodes' c
+   nodes sat away from V(it) and the second inverter drew 2.4 uA through its mid-rail input. A DC
+   sweep of the inverter alone put its threshold at 0.46 to 1.15 times the final current across
+   corners and VDDL. Fix: the pull-up's gate is on VSS, so it is a saturated 0.3u/70u PMOS, and the
+   pull-down is one unit's copy of N_ref (2u/20u). The threshold is then 0.16 to 0.39 times the
+   final current at tt, slow and fast with VDDL 1.08 and 1.32 V, 0 and 85 C (same sweep), and the
+   trim bench at fast, 85 C, 3.6 V and 1.32 V reads -0.32 to -0.04 % over five samples.
 
 ## Z_m output swing and the fold at fast, code 1 (stb, startup)
 
@@ -216,3 +228,13 @@ simulations at the corner named.
    code 1, so the check failed there although the operating point was right. Fix: the check asks
    for the sink current within the untrimmed spread (12 %) and for the electrode to carry the sink
    current within 1 %, which the control case with the plain 10 nF still fails.
+9. The CI run took 76 minutes against its 30-minute aim. Each pulse and excursion run took 27
+   minutes (68,000 time points at tt), because both clock sources of the deck ran for the whole 450
+   us and every corner of their waveforms cut the time step of the whole channel, 7 ns on average.
+   The trim row repeated the same search at all eight conditions of a die. Fix: the sequencer's
+   hold-off after reset passes on a digital 4 MHz clock, which forces no analog time steps, and the
+   1 MHz clock with real edges starts at 280 us. A digital clock for the whole run stopped ngspice
+   with time-reversal errors of the cosimulation once the channel was active. The pulse now takes
+   11,700 time points and 285 s at tt, slow and fast, with the same figures to four digits
+   (q_err_pct 0.1010 against 0.1011 %, net_pct 0.03168 % at tt). The trim search runs once per
+   corner and sample and the other runs of that die take its code.
