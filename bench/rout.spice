@@ -41,31 +41,44 @@ set num_threads=1
 * the gate rails take about 150 us to charge their reservoirs, so a transient operating point, if
 * Newton fails, must run that long
 optran 1 1 1 1u 400u 0
-dc vsink 0.2 2.5 0.01
-let isink = -i(vsink)
-let vs = v(sink)
-let gout = deriv(isink)
 
-* local resistance in MOhm, worst point over each range
-let rloc = 1e-6/abs(gout)
-let n = length(vs)
-let k = 0
-let min3 = 1e9
-let min2 = 1e9
-while k < n
-  if vs[k] > 0.2999
-    if rloc[k] < min3
-      let min3 = rloc[k]
+* Sweep down and up from 1.5 V, where Newton finds the operating point. From 0.2 V it did not, and
+* only the transient operating point got there.
+dc vsink 1.5 0.2 -0.01
+dc vsink 1.5 2.5 0.01
+
+* local resistance in MOhm, worst point over each range of each sweep
+foreach sweep dc1 dc2
+  setplot $sweep
+  let isink = -i(vsink)
+  let vs = v(sink)
+  let rloc = 1e-6/abs(deriv(isink))
+  let n = length(vs)
+  let k = 0
+  let min3 = 1e9
+  let min2 = 1e9
+  while k < n
+    if vs[k] > 0.2999
+      if rloc[k] < min3
+        let min3 = rloc[k]
+      end
     end
+    if rloc[k] < min2
+      let min2 = rloc[k]
+    end
+    let k = k + 1
   end
-  if rloc[k] < min2
-    let min2 = rloc[k]
-  end
-  let k = k + 1
 end
-if isink[n-1] > 1e-6
-  let min_mohm = min3
-  let min_mohm_02 = min2
+
+let min_mohm = dc1.min3
+if dc2.min3 < min_mohm
+  let min_mohm = dc2.min3
+end
+let min_mohm_02 = dc1.min2
+if dc2.min2 < min_mohm_02
+  let min_mohm_02 = dc2.min2
+end
+if dc1.isink[0] > 1e-6 and dc2.isink[dc2.n-1] > 1e-6
   print min_mohm
   print min_mohm_02
 end

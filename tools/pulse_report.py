@@ -38,7 +38,7 @@ def main(folder, image):
     lower.set_xlabel("time from start of ARM (us)")
     lower.grid(True)
     lower.legend()
-    figure.suptitle("Full-scale pulse, 10 kOhm + 10 nF, tt, schematic (bench pulse)")
+    figure.suptitle("Full-scale pulse, 10 kOhm + 10 nF, tt, extracted core (bench pulse)")
     figure.tight_layout()
     figure.savefig(image, dpi=80)
     print(f"wrote {image}")

@@ -106,7 +106,6 @@ outside CI).
 
 ![Full-scale pulse](doc/pulse.png)
 
-Electrode current and voltages of the full-scale pulse: bench pulse at tt, schematic, made by
-`make pulse` on the first cut of the channel (5.2596 nC cathodic, 5.2591 nC anodic, net charge
-0.0097 % of 5.25 nC). It was not remade for the current design; the results table has the current
-pulse figures.
+Electrode current and voltages of the full-scale pulse: bench pulse at tt with the drawn core
+extracted and every other block on its schematic, made by `make pulse` (5.2553 nC cathodic, 5.2537 nC
+anodic, net charge 0.032 % of 5.25 nC). The phase charges include the spikes at the phase edges.

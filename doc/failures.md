@@ -238,3 +238,7 @@ simulations at the corner named.
    11,700 time points and 285 s at tt, slow and fast, with the same figures to four digits
    (q_err_pct 0.1010 against 0.1011 %, net_pct 0.03168 % at tt). The trim search runs once per
    corner and sample and the other runs of that die take its code.
+10. The rout deck reached its operating point only through the transient fallback at tt (signoff
+    noted it in the CI run), because its sweep began at a 0.2 V sink, where Newton with gmin and
+    source stepping failed. Fix: it sweeps down and up from 1.5 V, where Newton converges. The
+    figures hold (13.60 against 13.58 MOhm at tt, 8.92 MOhm at fast).
