@@ -101,8 +101,8 @@ signoff/, which prints the pending list at the end):
 
 `.ci/run` installs what it needs, runs `make test` and prints its wall time and CPU time. `make
 trim` runs the trim search at typical, `make layout` draws the core, and `make crossings` runs each
-block's shortest bench at the crossings of the corners and writes doc/crossings.md (about an hour,
-outside CI).
+block's shortest bench at the crossings of the corners and writes doc/crossings.md (about 80 minutes
+on two cores, outside CI).
 
 ![Full-scale pulse](doc/pulse.png)
 
