@@ -59,7 +59,54 @@ simulates its extracted netlist (capacitance only).
 
 ## Results
 
-RESULTS_TABLE
+The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 0dbf9e5
+on a clean clone (8 cores): 1504 s of wall time (25 minutes) and 2.70 hours of CPU time for the
+whole of `.ci/run`. Every transistor figure simulates the channel with the drawn core extracted
+(capacitance only) and every other block on its schematic; the two logic rows come from the Icarus
+testbench. The real-number model and the routed sequencer are not built yet, so their rows have no
+figure. `signoff run signoff/core.toml` passes in the same run, with the core's copy error as its
+own row and its area (32,104 um2) printed as a figure.
+
+| row | limit | worst (where) | range | basis | status |
+| --- | --- | --- | --- | --- | --- |
+| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.7231 % (slow temp=0 vdd=3.0 vddl=1.08 sample 3) | -0.7231 to 0.4715 | extracted core, other blocks schematic | met |
+| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.155 % (slow, 3sigma of 30 samples) | -3.4051 to 3.155 | extracted core, other blocks schematic | met |
+| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.19324 % (slow sample 9) | 0.14075 to 0.19324 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 8.9173 MOhm (fast) | 8.9173 to 16.586 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.1053 MOhm (fast) | 1.1053 to 4.0124 | extracted core, other blocks schematic | missed (stretch) |
+| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | met |
+| net charge, stretch | ≤ 0.03 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | missed (stretch) |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.10099 % (tt) |  | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.29371 % (slow) | 0.030171 to 0.29371 | extracted core, other blocks schematic | met |
+| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 51.411 uA (tt) |  | extracted core, other blocks schematic | met |
+| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.637 deg (fast mcode=1 ncode=1 rload=1000) | 64.637 to 70.807 | extracted core, other blocks schematic | met |
+| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.135 deg (fast mcode=7 ncode=1 rload=10000) | 64.135 to 107.12 | extracted core, other blocks schematic | met |
+| from enable to within 1 % of the final output current | ≤ 12 us | 6.8504 us (slow mcode=7 ncode=15) | 2.2637 to 6.8504 | extracted core, other blocks schematic | met |
+| full-scale current of the real-number model against the transistors | ≤ 1 % | no figure |  | model (not built) | not measured |
+| self-checking sequencer bench around the model | ≤ 0 | 0 (tt) |  | logic | met |
+| unknown outputs after reset in Icarus | ≤ 0 | 0 (tt) |  | logic | met |
+| routed sequencer, slow corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
+| routed sequencer, fast corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
+| routed sequencer, slow corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
+| routed sequencer, fast corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
+| routed sequencer, detailed-route violations | ≤ 0 | no figure |  | logic | not measured |
+| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
+| largest V_GS, V_GD, V_GB or V_DS of any HV device from IDLE through the pulse and back to IDLE | ≤ 3 V | 2.9572 V (fast) | 2.8047 to 2.9572 | extracted core, other blocks schematic | met |
+| off high side and SD current while the electrode is above VDD, 1 kOhm + 10 nF, full scale | ≤ 10 nA | 3.6708 nA (fast anodic=0) | 0.30365 to 3.6708 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52596 V (tt anodic=0) | 0.52403 to 0.52596 | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale | ≤ 0.1 % | 0.036765 % (fast anodic=1) | 0.032422 to 0.036765 | extracted core, other blocks schematic | met |
+| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF, both polarities | ≤ 200 us | 104.18 us (slow) | 102.84 to 104.18 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage in DIS with 0.5 V left on the double layer | ≤ 3 V | 2.9462 V (fast) | 2.7931 to 2.9462 | extracted core, other blocks schematic | met |
+| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 66.446 deg (tt mcode=7 ncode=1 rload=10000) | 66.446 to 81.749 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage with en low and through start-up, codes 1 to 105 | ≤ 3 V | 2.8913 V (fast mcode=1 ncode=1) | 2.7527 to 2.8913 | extracted core, other blocks schematic | met |
+| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) |  | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage through a full-scale pulse at 1 kOhm + 10 nF, both polarities | ≤ 3 V | 2.9553 V (fast anodic=0) | 2.8022 to 2.9553 | extracted core, other blocks schematic | met |
+
+Against the design's own aims: the supply current reads 51.4 uA at tt (aim 50 uA, not reached),
+start-up takes 2.3 to 6.9 us at every code and corner (aim 10 us), and the Z_m loop keeps 64.1
+degrees or more at tt, slow and fast (aim 60 degrees). At the crossing of fast devices with 85 C and
+3.0 V the Z_m margin is 59.1 degrees (doc/crossings.md), below the aim and above the 55-degree row.
 
 ## Ports
 

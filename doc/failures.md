@@ -131,24 +131,29 @@ simulations at the corner named.
    and a 1 uA regulator tail with a 100 to 1 mirror were tried and dropped: the first let the Z_m
    output reach its floor at fast with n = 1, the second left the regulator's margin at 40 degrees.
    The 50 uA aim is not reached; the locked 60 uA row is met.
+2. The last CI run of this issue reads 51.4 uA at tt, with the bridge's narrower pull-downs, the
+   follower's supply switch and the vcg hand-over fix all in. Which of them took the 2.9 uA was not
+   measured separately. The 50 uA aim is still not reached.
 
 ## Full scale at fast (pulse and trim, rows function_corners and full_scale_trimmed)
 
 1. The pulse bench runs at trim code 16. At fast the full scale now reads 4.4 % high (109.6 uA at
    bench stb and startup, fast) against 0.2 % in the first cut, so the worst phase charge is 4.41 %
-   against 4 %. The trimmed rows are not affected. Not analysed yet; the row is on the pending list.
+   against 4 %. Not analysed at the time; the row went on the pending list.
 2. The error follows VDDL, not the process: at fast, 27 C and code 14 the full scale read 104.81 uA
    at VDDL 1.2 V and 109.49 uA at 1.32 V (operating point of the trim deck, extracted core), and the
    trim bench's fast run at 85 C, 3.6 V and 1.32 V read +3.85 % after trim. Cause: the inverter that
-   hands the cascode gate vcg back to the replica stack had a pull-up PMOS gated by it, so its
-   V_SG was VDDL - V(it), close to threshold. At 1.32 V its current exceeded the 75 nA of the
-   pull-down at the final current, at every corner, so vcg stayed tied to VDDL, the cascodes' c
-   nodes sat away from V(it) and the second inverter drew 2.4 uA through its mid-rail input. A DC
-   sweep of the inverter alone put its threshold at 0.46 to 1.15 times the final current across
-   corners and VDDL. Fix: the pull-up's gate is on VSS, so it is a saturated 0.3u/70u PMOS, and the
-   pull-down is one unit's copy of N_ref (2u/20u). The threshold is then 0.16 to 0.39 times the
-   final current at tt, slow and fast with VDDL 1.08 and 1.32 V, 0 and 85 C (same sweep), and the
-   trim bench at fast, 85 C, 3.6 V and 1.32 V reads -0.32 to -0.04 % over five samples.
+   hands the cascode gate vcg back to the replica stack had a pull-up PMOS gated by it, so its V_SG
+   was VDDL - V(it), close to threshold. At 1.32 V its current matched or exceeded the 75 nA of the
+   pull-down at the final current (slow at 0 C, fast at 0 and 85 C), so vcg stayed tied to VDDL, the
+   cascodes' c nodes sat away from V(it) and the second inverter drew 2.4 uA through its mid-rail
+   input. A DC sweep of the old inverter alone (a scratch deck, not kept) put its threshold at 0.46
+   to 1.15 times the final current across corners and VDDL. Fix: the pull-up's gate is on VSS, so it
+   is a saturated 0.3u/70u PMOS, and the pull-down is one unit's copy of N_ref (2u/20u). The block
+   bench handover (bench/blocks/handover.spice, which sweeps I_t into the n-DAC array) then puts the
+   release at 0.15 to 0.39 times the nominal 1 uA at tt, slow and fast, 0 and 85 C, VDDL 1.08 and
+   1.32 V, with 86 to 229 nA drawn from VDDL at the final current, and the trim bench at fast, 85 C,
+   3.6 V and 1.32 V reads -0.32 to -0.04 % over five samples.
 
 ## Z_m output swing and the fold at fast, code 1 (stb, startup)
 
