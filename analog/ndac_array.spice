@@ -82,10 +82,11 @@ XSS rs wb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 * across them. An HV PMOS then ties vcg to VDDL, so the c nodes sit near 0.8 V. A ratioed inverter
 * and a second inverter hand vcg back to the stack once the units carry 15 to 40 % of their final
 * current. Its pull-down is one full unit's copy of N_ref and its pull-up a long PMOS fully on, so
-* the threshold is set by two saturated currents. A pull-up gated by it instead ran near threshold,
-* and at VDDL 1.32 V it never let go at all. Tracking from the first nanoamps would put the c nodes
-* near 0.3 V while vref is still within 0.4 V of VDD. The switch's n-well is on vcg, which runs
-* above VDDL in operation at the slow corner. On VDD its gate would see 3.6 V in IDLE.
+* the threshold is set by two saturated currents. A pull-up gated by it ran near its threshold, and
+* at VDDL 1.32 V it held vcg at VDDL even at the final current. Tracking from the first nanoamps
+* would put the c nodes near 0.3 V while vref is still within 0.4 V of VDD. The switch's n-well is
+* on vcg, which runs above VDDL in operation at the slow corner. On VDD its gate would see 3.6 V in
+* IDLE.
 XWP w vss vddl vddl sg13_lv_pmos w=0.3u l=70u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWN w it vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XVP wb w vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -49,9 +49,9 @@ Rrst rst_s rst_n 1k
 Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
 Rstart start_s start 1k
 
-Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd dump
-+ vddl 0
-+ sequencer_cosim anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
+Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd
++ dump vddl 0 sequencer_cosim
++ anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 * the channel as in junstim, with the sink current measured between the guard and the bridge
 Xbuf t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump

@@ -3,8 +3,8 @@
 * Sequencer in Icarus, pulse settings as parameters; outputs at VDDL levels for the kit's buffers.
 * The clock is clk, through the input hysteresis, or-ed with the digital clock d_fast. A bench
 * passes long idle stretches with d_fast, because a digital clock forces no analog time steps.
-.subckt sequencer_cosim clk d_fast rst_n start busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1 nsw0
-+ hs1 hs2 ls1 ls2 sd dump vddl vss
+.subckt sequencer_cosim clk d_fast rst_n start busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1
++ nsw0 hs1 hs2 ls1 ls2 sd dump vddl vss
 + anodic_first=0 mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 * Setting bits as logic levels, MSB first
