@@ -9,9 +9,9 @@
 .include $ROOT/build/hv_save_pulse.spice
 
 * vectors the measurements use, beside every HV device net
-.save v(busy) v(phase) v(sd) v(mid) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
+.save v(qnom) v(busy) v(phase) v(sd) v(mid) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
 
-.param rload=10000 anodic=0
+.param rload=10000 anodic=0 mcode=7 ncode=15
 
 * supplies ramp up from zero over 2 us
 Vdd vdd 0 PWL(0 0 2u {vdd})
@@ -51,10 +51,13 @@ Rstart start_s start 1k
 
 Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd
 + dump vddl 0 sequencer_cosim
-+ anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
++ anodic_first={anodic} mcode={mcode} ncode={ncode} t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
 + vdd vddl 0 junstim
+
+* nominal phase charge in nC, read by the measurements
+Vqnom qnom 0 {mcode*ncode*0.05}
 
 * electrode, current measured in series
 Vel ret rl 0
@@ -99,13 +102,15 @@ if t_arm > 0 and t_end > 0 and t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 a
   meas tran vc_sd find vc at=$&t_b
   let q_cath_nc = q1*1e9
   let q_anod_nc = -q2*1e9
-  let e1 = abs(q_cath_nc/5.25 - 1)*100
-  let e2 = abs(q_anod_nc/5.25 - 1)*100
+  let q_nom_nc = v(qnom)[0]
+  let e1 = abs(q_cath_nc/q_nom_nc - 1)*100
+  let e2 = abs(q_anod_nc/q_nom_nc - 1)*100
   let q_err_pct = e1
   if e2 > e1
     let q_err_pct = e2
   end
-  let net_pct = abs(vc_sd)*10e-9/5.25e-9*100
+  let net_pct = abs(vc_sd)*10/q_nom_nc*100
+  let net_pc = abs(vc_sd)*1e4
 
   * rail current less the electrode current, largest 1 us mean from ARM to the end of DIS
   let supply_ua = 0
@@ -132,7 +137,7 @@ if t_arm > 0 and t_end > 0 and t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 a
     let v_peak = peak2
   end
   let t_arm_us = t_arm*1e6
-  print t_arm_us q_cath_nc q_anod_nc q_err_pct net_pct supply_ua v_min v_peak
+  print t_arm_us q_cath_nc q_anod_nc q_err_pct net_pct net_pc supply_ua v_min v_peak
 end
 .endc
 .end
