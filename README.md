@@ -45,7 +45,8 @@ g are held low, so the loops start next to their operating point.
 | 4 error-current amplifier Z_m | analog/amp_zm.spice | NMOS-input OTA, output follower on g, Miller compensation, idle holds |
 | 5 H-bridge | analog/hbridge.spice, analog/level_shifter.spice, analog/float_shifter.spice, analog/gate_rails.spice, analog/switch_array.spice | high and low sides, DUMP, back-to-back SD, level shifters and gate rails |
 | supply | analog/vf_reg.spice | regulator of vf, always on |
-| logic | logic/sequencer.sv | phase sequencer, running charge limit |
+| logic | logic/sequencer.sv, flow/ | phase sequencer, running charge limit; placed and routed by the stock OpenROAD flow |
+| model | model/junstim_model.sv | real-number model for SoC simulation, parameters from the model bench |
 | core (drawn) | analog/core.spice, layout/core.tcl | both unit arrays in common centroid with dummy rings, M3 and A_v |
 | top | analog/junstim.spice, analog/isink.spice, analog/ctrl_buffers.spice | blocks wired with estimated wire loads, kit buffer cells on every logic input |
 
@@ -147,9 +148,13 @@ signoff/, which prints the pending list at the end):
     bash .ci/run
 
 `.ci/run` installs what it needs, runs `make test` and prints its wall time and CPU time. `make
-trim` runs the trim search at typical, `make layout` draws the core, and `make crossings` runs each
-block's shortest bench at the crossings of the corners and writes doc/crossings.md (about 80 minutes
-on two cores, outside CI).
+trim` runs the trim search at typical, `make layout` draws the core, `make flow` places and routes
+the sequencer, and two records too long for CI are make targets: `make crossings` runs each block's
+shortest bench at the crossings of the corners and writes doc/crossings.md (about 80 minutes on two
+cores), and `make linearity` runs the model bench at tt, slow and fast and the model over every
+product and trim code, and writes doc/linearity.md (about 5 minutes on three cores). The datasheet,
+doc/datasheet.md, is the user guide: pins, timing, the charge limit, power-up, the trim procedure,
+every figure and the area.
 
 ![Full-scale pulse](doc/pulse.png)
 

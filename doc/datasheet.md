@@ -1,19 +1,64 @@
 # Junstim datasheet
 
-Junstim is one biphasic current-stimulator channel for IHP SG13G2. It sinks I_stim = m·n·I_ref from
-the electrode pair through an H-bridge, with m = 1 to 7 (mcode) and n = 1 to 15 (ncode), so 1 to
-105 uA from the 1 uA reference. A phase sequencer on the 1.2 V rail runs each pulse from a 1 MHz
-clock. Every figure below is a schematic simulation with estimated wire loads from the first cut
-of the channel, run by `signoff` on the bench named beside it. The channel has since changed (a
-regulated supply for the current path, a 1 to 2 fold, a drawn core), so for current figures use the
-results table of the README, which names the run behind each one.
+Junstim is one biphasic current-stimulator channel for an implant SoC on IHP SG13G2. It sinks
+I_stim = m·n·I_ref from an electrode pair, with m = 1 to 7 (`mcode`) and n = 1 to 15 (`ncode`), so
+1 to 105 uA from a 1 uA reference. An H-bridge reverses the current for the second phase, and a
+shorting switch (SD) discharges the electrodes afterwards. The output is a double-loop current
+source: amplifier A_v holds the drain of the mirror input M1 at the drain of the output M2, and the
+error-current amplifier Z_m sets M1's current, so the output needs a single V_DS (Ngamkham, van
+Dongen and Serdijn, "Biphasic Stimulator Circuit for a Wide Range of Electrode-Tissue Impedance
+Dedicated to Cochlear Implants", Section II). A phase sequencer in standard cells on the 1.2 V rail
+runs each pulse from a 1 MHz clock and refuses any pulse that would overcharge the double layer.
+
+Every figure in this datasheet names its source. "Extracted" means a transistor simulation with the
+drawn core extracted (capacitance only) and every other block on its schematic with estimated wire
+loads. "Model" means the real-number model, whose parameters come from those transistor
+simulations at the same corner. "Logic" means the Icarus testbench, and "routed" the sequencer after
+the OpenROAD flow. The corners are tt (3.3 V, VDDL 1.2 V, 27 C), slow (ss, 3.0 V, VDDL 1.08 V, 0 C)
+and fast (ff, 3.6 V, VDDL 1.32 V, 85 C).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+| --- | --- | --- | --- | --- |
+| VDD, current path and bridge | 3.0 | 3.3 | 3.6 | V |
+| VDDL, logic and low-voltage devices | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | 0 | 27 | 85 | C |
+| I_ref, drawn out of `iref` | | 1 | | uA |
+| clock `clk` | | 1 | | MHz |
+| electrode series resistance | 1 | | 10 | kOhm |
+| electrode double layer | 10 | | | nF |
+| VDD ramp from 0 V, after VDDL and I_ref are present | 100 | | | us |
+
+Every timing figure assumes the 1 MHz clock; the charge limit counts in units of 1 uA for one
+clock period. VDDL and the reference must be present before VDD rises (see Power-up).
+
+## Pins
+
+| pin | domain | direction | function |
+| --- | --- | --- | --- |
+| vdd, vddl, vss | supplies | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground and substrate |
+| iref | VDDL | in | 1 uA drawn out of the pin by the reference, pin near 0.6 to 1.0 V |
+| stim, ret | VDD | inout | stimulating and return electrode |
+| clk | VDDL | in | 1 MHz clock |
+| rst_n | VDDL | in | asynchronous reset, active low |
+| start | VDDL | in | begin one pulse, sampled on the rising clock edge in IDLE |
+| anodic_first | VDDL | in | first phase anodic at `stim` when high |
+| ncode[3:0], mcode[2:0] | VDDL | in | amplitude n and m, registered at start |
+| trim[4:0] | VDDL | in | static full-scale trim, 16 nominal |
+| t_cath, t_ip, t_anod, t_dis [7:0] | VDDL | in | cathodic, interphase, anodic and discharge widths in clock periods, registered at start |
+| busy | VDDL | out | pulse in progress |
+| refused | VDDL | out | high for one clock when a start is refused |
 
 ## Operation
 
+### States and switches
+
 A pulse starts with `start` while the channel is idle. The sequencer registers the codes and widths,
-enables the current path for 16 clocks (ARM), runs the first phase, the interphase, the second
-phase, and then shorts the electrodes (DIS) before it returns to IDLE. With `anodic_first` low the
-first phase is cathodic: current flows from `ret` through the load into `stim`.
+enables the current path for 16 clocks (ARM) so the loops can settle, runs the first phase, the
+interphase and the second phase, and then shorts the electrodes for t_dis clocks (DIS) before it
+returns to IDLE. With `anodic_first` low the first phase is cathodic at `stim`: the current flows
+from `ret` through the load into `stim`.
 
 | state | en | phase | HS1 | HS2 | LS1 | LS2 | SD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -22,75 +67,192 @@ first phase is cathodic: current flows from `ret` through the load into `stim`.
 | CATH (t_cath) | 1 | 1 | off | on | on | off | off |
 | IP (t_ip, 0 acts as 1) | 1 | 0 | off | on | off | off | off |
 | ANOD (t_anod) | 1 | 1 | on | off | off | on | off |
-| DIS (t_dis) | 0 | 0 | on | off | off | off | on |
+| DIS (t_dis, 0 skips it) | 0 | 0 | on | off | off | off | on |
 
-Anodic-first exchanges the indices 1 and 2. DUMP is on whenever LS1 and LS2 are both off. The
-`phase` edges fall on rising clock edges, and the bridge changes only on falling edges while
-`phase` is low, so it never switches while stimulus current flows.
+Anodic-first exchanges the indices 1 and 2. The dump switch, which holds the sink node near VDD
+minus a threshold, is on whenever LS1 and LS2 are both off. One electrode is tied to VDD through
+its high side in every state, so no electrode floats while current flows.
 
-A start is refused, with one clock of `refused`, when:
+### Timing of a pulse
+
+Times are in clock periods T from the rising edge that accepts `start`, for cathodic-first (for
+anodic-first, exchange the indices). The stimulus current follows `phase`, and the bridge moves
+only on falling edges while `phase` is low, half a clock away from any current edge.
+
+| time | event |
+| --- | --- |
+| 0 | `busy` and `en` rise (ARM) |
+| T/2 | HS1 and SD open |
+| 16T − T/2 | LS1 closes |
+| 16T | `phase` rises, cathodic current starts |
+| 16T + t_cath·T | `phase` falls, current stops |
+| + T/2 | LS1 opens |
+| 16T + (t_cath + t_ip)·T − T/2 | HS1 and LS2 close, HS2 opens |
+| 16T + (t_cath + t_ip)·T | `phase` rises, anodic current starts |
+| + t_anod·T | `phase` and `en` fall |
+| + T/2 | LS2 opens, SD closes (DIS) |
+| + t_dis·T | `busy` falls (IDLE), HS2 closes half a clock earlier |
+
+The current rises and falls with a first-order time constant of about 6 ns at each `phase` edge
+(model bench, every corner). The current path starts from `en` in 2.3 to 6.9 us at every code and
+corner, well inside ARM (startup bench, extracted).
+
+### Charge limit
+
+The sequencer refuses a start, with one clock of `refused`, when:
 
 - t_cath or t_anod is 0
-- m·n·t_cath or m·n·t_anod exceeds 5250 (5.25 nC at 1 uA and 1 MHz)
-- the running charge of the double layer would leave ±5250 after the first or the second phase
+- m·n·t_cath or m·n·t_anod exceeds 5250 units (5.25 nC at 1 uA and 1 MHz)
+- the running charge would leave ±5250 units after the first or the second phase
 - fewer than 1024 clocks have passed since reset
 
-The running charge counts each phase's charge, cathodic positive, with 8 fractional bits. While SD
-is on it decays by 1/256 of itself each clock, a 256 us time constant, which the slowest specified
-load (10 kOhm + R_SD with 10 nF) beats. Note that a reset clears it, and the 1024-clock hold-off lets
-a charge left by a reset in mid-pulse decay through SD first.
+The running charge books each phase's charge at its end, cathodic positive, with 8 fractional
+bits. While SD is on (IDLE and DIS) it is credited with a decay of 1/256 of itself per clock, a 256
+us time constant. This is what the limit guarantees for every load of 1 to 10 kOhm with a double
+layer C of 10 nF or more:
+
+- Each phase delivers at most 5.25 nC, so one phase moves the double layer by at most 5.25 nC / C
+  (0.525 V at 10 nF).
+- The booked charge never leaves ±5.25 nC. Its credit is the only way it falls, so the long-run
+  average net current is at most 5.25 nC per 256 us, 20.5 uA.
+- The double-layer voltage therefore stays below 5.25 nC / C + 20.5 uA × (R + R_SD), where R_SD is
+  about 0.4 kOhm. With 10 nF the load itself decays faster than the credit (104 us at 10 kOhm),
+  and the bound tightens to 0.525 V.
+
+A load slower than the credit (10 kOhm with 100 nF decays with about 1 ms) keeps part of its
+charge when the sequencer counts it as gone, so repeated unbalanced pulses do build up on it. The
+bound above still holds, because the booked charge limits the average current. The channel
+testbench runs the worst patterns it knows with the model, start held high for 24 ms after the
+hold-off (logic):
+
+| load | pattern | peak double-layer voltage | average net current | bound |
+| --- | --- | --- | --- | --- |
+| 10 kOhm + 100 nF | cathodic 1, no interphase, anodic 2, DIS 4 clocks, full scale | «slow_dl_peak_v» V | «slow_dl_avg_ua» uA | 0.266 V |
+| 10 kOhm + 10 nF | the same patterns | «fast_dl_peak_v» V | «fast_dl_avg_ua» uA | 0.738 V (0.525 V by the load's own decay) |
+
+A reset clears the running charge but not the electrode. After a reset in mid-pulse, the 1024-clock
+hold-off lets a 10 nF load discharge fully through SD, but a 100 nF load keeps about a third of its
+charge. If your electrodes are that large, keep `start` low for 5·(R + R_SD)·C after a reset in
+mid-pulse (5.2 ms for 10 kOhm and 100 nF).
+
+## Power-up
+
+Bring up VDDL and the reference first. The bridge's gate rails, which keep every HV device within
+3.0 V, are biased from I_ref and charge their reservoirs in about 50 us. Then ramp VDD from 0 V to
+its final value in 100 us or more, with the sequencer in reset, so the rails follow it. The
+power-up bench does exactly this at every corner, «powerup figure», against 3.0 V (extracted).
+A faster VDD ramp, or VDD before VDDL, puts up to VDD across the HV switches for tens of
+microseconds while the rails charge (3.6 V at fast with a 2 us ramp).
 
 ## Trim procedure
 
-The full-scale gain is trimmed once, at 27 C and 3.3 V, with the 5-bit `trim` code (k = 0 to 31,
-gain 0.84 + 0.01·k, 16 nominal):
+The full-scale gain is trimmed once per die, at 27 C, VDD 3.3 V and VDDL 1.2 V, with the 5-bit
+`trim` code k. The reference current is split into a fixed 84 % and binary-weighted parts of 1, 2,
+4, 8 and 16 %, so the gain is 0.84 + 0.01·k against code 16 (model, «trim range» from code 0 to
+31 at tt).
 
-1. Set mcode = 7, ncode = 15, hold the channel in a phase, and hold `sink` near 1.5 V.
-2. Start from k = 0. For each bit from trim[4] down to trim[0], set the bit and measure the sink
-   current; keep the bit if the current is at or below 105·I_ref, clear it otherwise.
-3. Measure the code found and the next one up, and keep whichever lies nearer 105·I_ref.
-4. Store k; it is static from then on.
+1. Supply the channel from the SoC's own 1 uA reference, the one it will run from.
+2. Connect `stim` through an ammeter to a 1.5 V source and leave `ret` free. Set mcode = 7,
+   ncode = 15, anodic_first low and t_cath = 50, and start a pulse: LS1 connects `stim` to the sink
+   and HS2 holds `ret` at VDD for 50 us.
+3. Read the mean current from 10 us after `phase` rises to its end. The current is within 0.2 % of
+   its final value by then (settle bench).
+4. Start from k = 0. For each bit from trim[4] down to trim[0], set the bit and measure; keep the
+   bit if the current is at or below 105 uA (105·I_ref), clear it otherwise.
+5. Measure the code found and the next one up, and keep whichever lies nearer 105 uA (the lower one
+   on a tie).
+6. Store k in the SoC's non-volatile memory; `trim` is static from then on.
 
-`make trim` runs this search in simulation (tools/trim.py), and the trim bench repeats it for every
-corner and mismatch sample before it measures at the run's corner.
+Seven measurements suffice. `make trim` runs the same search on the transistors (tools/trim.py),
+and the trim bench repeats it for every corner and mismatch sample before it measures at the run's
+own corner, temperature and supplies.
+
+| full-scale error against 105·I_ref | mean | sigma | worst | basis |
+| --- | --- | --- | --- | --- |
+| untrimmed (code 16), slow, 3.0 V, 30 mismatch samples | «untrimmed mean» | «untrimmed sigma» | «untrimmed worst» | extracted |
+| trimmed once at 27 C and 3.3 V, then at 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V; tt, slow and fast, 5 samples each | «trimmed mean» | «trimmed sigma» | «trimmed worst» | extracted |
+
+The trimmed error is what the one trim leaves over temperature and supplies. The step of 1 % leaves
+at most 0.5 % at trim, and the drift over temperature and supply makes up the rest.
 
 ## Characteristics
 
-Schematic simulations with estimated wire loads, at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V,
-0 C) and fast (ff, 3.6 V, 85 C), from the CI run of `signoff run signoff/junstim.toml`; a figure
-marked (sim) comes from `signoff sim` of that bench at tt without mismatch, run while designing.
-Minimum and maximum are over those corners and the runs of each bench.
+«results table»
 
-| parameter | condition | min | typ (tt) | max | unit | bench |
-| --- | --- | --- | --- | --- | --- | --- |
-| full-scale current | mcode 7, ncode 15, trim 16, sink at 1.5 V | | 105.02 (sim) | | uA | fs |
-| trim range | I_t against I_ref at k = 0 and k = 31 | | 0.843 and 1.154 (sim) | | | block1 |
-| untrimmed full-scale error, 3 sigma | slow, 3.0 V, 30 samples | | | 2.77 | % | fs |
-| trimmed full-scale error | one trim at 27 C, 3.3 V; 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V, 5 samples | -0.49 | | +0.85 | % | trim |
-| output resistance | sink 0.3 to 2.5 V, full scale | 5.1 | 5.9 | | MOhm | rout |
-| output resistance | sink 0.2 to 2.5 V, full scale | 0.59 | 1.1 | | MOhm | rout |
-| current held in a 50 us phase | 10 kOhm + 10 nF, slow, 10 samples | | | 0.025 | % | settle |
-| phase charge error | full scale, 50/10/50 us, 10 kOhm + 10 nF | 0.18 | 0.18 | 0.23 | % | pulse |
-| net charge before discharge | same pulse | 0.0097 | 0.0097 | 0.0101 | % of 5.25 nC | pulse |
-| net charge before discharge | 1 kOhm + 10 nF, both polarities | 0.0065 | | 0.0101 | % of 5.25 nC | excursion |
-| lowest electrode voltage | full-scale pulse, 10 kOhm | 0.86 | 0.97 | | V | pulse |
-| electrode peak above VDD | 1 kOhm + 10 nF | 0.550 | | 0.554 | V | excursion |
-| off high side and SD current | electrode above VDD, 1 kOhm | | 0.37 | 3.96 | nA | excursion |
-| supply current less the stimulus | full scale, ARM to end of DIS, largest 1 us mean | | 59.8 | | uA | pulse |
-| phase margin, A_v loop | codes 1 to 105, 1 and 10 kOhm | 68 | 70 | | deg | stb |
-| phase margin, Z_m loop | codes 1 to 105, 1 and 10 kOhm | 59 | 75 | | deg | stb |
-| start-up, enable to 1 % | codes 1, 7, 15 and 105 | 3.7 | 4.1 to 11.1 | 13.0 | us | startup |
-| passive discharge time constant | DIS, 10 kOhm + 10 nF, both polarities | 103 | 103 | 108 | us | discharge |
-| largest HV terminal pair | IDLE through the pulse and DIS | 3.00 | 3.30 | 3.60 | V | pulse |
+### Charge at the lowest code and at full scale
 
-The start-up time of the n = 1 codes at slow, the electrode peak at 1 kOhm and the largest HV
-terminal pair are not met yet. They stand in signoff/pending with their causes, and doc/failures.md
-has the attempts. The largest pair comes from bias copies in the current sink while `en` is low;
-the bridge keeps its own devices at or below 2.92 V (bench bridge, tt, slow and fast, run while it
-was designed). ngspice gives no noise in transient, and no noise figure is given here.
+A fixed charge at each switch edge weighs most at the lowest code. The pulse bench runs the whole
+channel with its sequencer into 10 kOhm + 10 nF, 50/10/50/20 us, and measures both phase charges and
+the charge left on the double layer before SD closes (extracted, tt).
 
+| code | cathodic | anodic | worst phase error | net charge |
+| --- | --- | --- | --- | --- |
+| m = n = 1 (50 pC) | «low cath» | «low anod» | «low err» | «low net» |
+| m = 7, n = 15 (5.25 nC) | «fs cath» | «fs anod» | «fs err» | «fs net» |
+
+The net charge is of the same size at both codes, about «net pC» pC, so it is a fixed charge of the
+switch edges and not a gain error. At the lowest code it is about 1 % of a phase; at full scale it
+is «fs net» of a phase.
+
+### Linearity
+
+The real-number model gives the linearity of every m·n product and every trim code at tt, slow
+and fast; doc/linearity.md holds the record, made by `make linearity`. Its parameters are the
+weight of each DAC bit measured on its own, the leakage of the switched-off units, the trim steps,
+the output resistance, the compliance and the time constants at the phase edges. Mismatch is not
+in the record, so it shows the systematic part only. At every corner the largest DNL is «dnl» LSB
+for the n-DAC and «dnl m» LSB for the m-DAC, and the largest product INL is «inl» LSB, at fast,
+where the leakage of the switched-off n-DAC units lifts the lowest codes.
+
+![Trim transfer and product INL, model](linearity.png)
+
+## Real-number model
+
+model/junstim_model.sv is a SystemVerilog model of the channel for SoC simulation. It takes the
+same controls as the analog channel (the sequencer's outputs, `trim`, I_ref and VDD as reals) and
+gives the electrode current `i_stim` (amperes out of `stim`, negative while `stim` is the cathode),
+the sink current and voltage, and the double-layer voltage of a series R and C load that you set
+with its parameters R_LOAD and C_DL. Its equations are:
+
+- I_set = I_ref · g_unit · (1 + Σ (k_b − k_b,16)·s_b) · (n_off + Σ n_b·w_n,b) · Σ m_b·w_m,b + I_leak
+- above the saturation voltage V_sat, I = I_set · (1 + λ·(V_sink − 1.5 V)); below it, the current
+  falls in proportion to V_sink
+- the sink voltage is VDD ∓ V_dl minus I times the path resistance, solved with the law above
+- the current follows I_set with a first-order time constant at each `phase` edge
+- SD and the high sides discharge the double layer through R_LOAD plus the switch resistance
+
+The parameter file is written by the model bench of `signoff` at each corner; model/typical.params
+is the typical one, generated by `make linearity`. Pass a file with
+`+junstim_parameters=FILE`. The model's full-scale current agrees with the transistors' within
+«agree» % at every corner (model bench, row model_agreement).
 
 ## Area
 
-The core is not drawn yet, so no area is given. The kit MIM capacitors alone take about 0.026 mm²,
-most of it the gate-rail reservoirs (21,000 um²), by adding up the drawn sizes in the netlists.
+| block | area | basis |
+| --- | --- | --- |
+| current-copy core (n-DAC and m-DAC arrays, M3, A_v) | 32,104 um² (266 um × 126 um) | drawn, DRC and LVS clean |
+| «other blocks» | | |
+| sequencer | «sequencer area» | routed |
+
+The other analog blocks are not drawn. Their figures add up the gate area (W·L) of every MOS
+device and the body of every MIM capacitor and resistor from the netlists (tools/block_area.py).
+The drawn core is 5.3 times its own gate and capacitor area, so MOS-heavy blocks will take several
+times their gate area, while the MIM reservoirs of the gate rails and the regulator take about
+their body area. The sequencer's area is dominated by the combinational start test, which
+multiplies m·n by both widths and compares the running charge in one clock.
+
+![Drawn core](core_layout.png)
+
+## Full-scale pulse
+
+![Full-scale pulse](pulse.png)
+
+Electrode current and voltages of the full-scale pulse at tt, 10 kOhm + 10 nF, made by `make pulse`
+(extracted).
+
+## Known limitations
+
+- The two high sides conduct together for a few nanoseconds at the swap between the phases, about
+  2 pC at 1 kOhm (bridge bench).
+- The supply current reads «supply» uA at tt against a design aim of 50 uA (the limit is 60 uA).
+- ngspice gives no noise in transient, and no noise figure is given.

@@ -195,6 +195,39 @@ simulations at the corner named.
    Cause: the loop's crossover near 3 MHz came close to the pole at the mirror's gate. Fix: a 120 um
    square reservoir, 64 degrees or more at every corner.
 
+## Power-up stress (bench powerup, item power_up_stress)
+
+1. The HV rows take their pairs from 150 us, because with both supplies ramped over 2 us the bridge's
+   gate rails, biased from I_ref, charge their reservoirs for about 50 us, and meanwhile the PMOS
+   switch gates sit near ground with VDD on their sources (3.54 V at fast, bench powerup with a
+   2 us ramp of VDD after VDDL). Cause: nothing orders the supplies. Fix: a power-up order rather
+   than a circuit change. VDDL and the reference come first and VDD ramps from 0 V over 100 us or
+   more, which the datasheet now requires. The powerup bench does exactly that, with `en` low and
+   the sequencer's reset pattern on the bridge, and reads 2.89 V at fast with ramps of 50, 100 and
+   200 us, and 2.76 V at tt and 2.74 V at slow with 100 us (extracted, all pairs from 0 us).
+
+## Real-number model (bench model, row model_agreement)
+
+1. The first model bench ran each DAC code as its own operating point, and each needed ngspice's
+   transient fallback (about 20 s) because Newton does not converge from the previous code: 7
+   minutes at tt. A walk of DC sweeps from code to code stalled the same way at the switch
+   thresholds, and a sweep's first point does not start from the last one. Fix: one transient walks
+   through the codes on PWL sources with 10 ns edges, 15 us a code, and the bench averages the last
+   2 us of each. With the transient's step limited only by its edges (`tran 1u`, not `tran 10n`,
+   which caps the step at 10 ns) the bench takes under 2 minutes a corner.
+2. With each bit normalised to bit 0 and the unit current from n = m = 1, the model's full scale
+   read 1.07 to 1.10 % high at fast against 0.07 % at tt. Cause: the switched-off units leak, about
+   3 % of a unit at n = 1 and 85 C, so each bit alone carries leakage that the full code does not.
+   Code 0 cannot measure the leakage, because the loop does not regulate at the few nanoamps it
+   carries (2.9 nA at fast). Fix: bits 0 and 1 are also measured together, which separates an
+   offset from the weights. Taken as a DAC offset on both DACs, the disagreement was still 0.83 %,
+   because the m-DAC's off units leak into the sink whatever n is. Taken as an n-DAC offset copied
+   m-fold plus a sink leakage that adds to every code, the model agrees within 0.10 % at fast and
+   0.01 % at tt and slow.
+3. The tests of the model bench's measurement code (tests/test_model.py) found that the compliance
+   knee came out one sweep step low and that a bit 0 with almost no current above the offset gave
+   weights near 1e17 instead of an error. Both are fixed and the tests now pass.
+
 ## Bench failures
 
 1. The stb deck's operating point put the bridge's level-shifter latches in the wrong state, with
