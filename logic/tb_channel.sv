@@ -130,31 +130,8 @@ module tb_channel;
         reset_applied = 1'b1;
     end
 
-    // Stimulus helpers. Inputs change a quarter clock after a falling edge.
-    task automatic next_slot();
-        @(negedge clk);
-        #(PERIOD / 4);
-    endtask
-
-    task automatic settle();
-        if ($time % PERIOD != PERIOD / 4) next_slot();
-    endtask
-
-    task automatic clocks(int count);
-        repeat (count) @(posedge clk);
-        #(PERIOD / 10);
-    endtask
-
-    task automatic set_pulse(bit anodic, int m, int n, int width_cath, int width_ip,
-                             int width_anod, int width_dis);
-        anodic_first = anodic;
-        mcode = 3'(m);
-        ncode = 4'(n);
-        t_cath = 8'(width_cath);
-        t_ip = 8'(width_ip);
-        t_anod = 8'(width_anod);
-        t_dis = 8'(width_dis);
-    endtask
+    // Stimulus helpers
+    `include "tb_stimulus.svh"
 
     task automatic wait_idle();
         int count;

@@ -15,6 +15,7 @@ NOMINAL_TRIM = 16
 IREF_A = 1e-6
 ROUT_SINKS = (0.5, 2.5)
 SATURATION_DROOP = 0.01
+COMPLIANCE_TOP = 0.5
 
 
 PINS = [f"t{bit}" for bit in range(5)] + [f"ms{bit}" for bit in range(3)] + [
@@ -264,7 +265,7 @@ def bench():
     phase_source = (f"Vphase phase_drive 0 pwl(0 {{vddl}} {fall:.6g} {{vddl}} "
                     f"{fall + EDGE_S:.6g} 0 {rise:.6g} 0 {rise + EDGE_S:.6g} {{vddl}})")
     control = [
-        f"dc Vsink {CHARACTERISATION_SINK} 0 -0.01",
+        f"dc Vsink {COMPLIANCE_TOP} 0 -0.01",
         "wrdata compliance.txt -i(vsink)",
         f"dc Vsink {ROUT_SINKS[0]} {ROUT_SINKS[1]} {ROUT_SINKS[1] - ROUT_SINKS[0]}",
         "wrdata rout.txt -i(vsink)",

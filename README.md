@@ -149,7 +149,8 @@ signoff/, which prints the pending list at the end):
 
 `.ci/run` installs what it needs, runs `make test` and prints its wall time and CPU time. `make
 trim` runs the trim search at typical, `make layout` draws the core, `make flow` places and routes
-the sequencer, and two records too long for CI are make targets: `make crossings` runs each block's
+the sequencer, `make lowcode` runs the pulse bench at m = n = 1, and two records too long for CI
+are make targets: `make crossings` runs each block's
 shortest bench at the crossings of the corners and writes doc/crossings.md (about 80 minutes on two
 cores), and `make linearity` runs the model bench at tt, slow and fast and the model over every
 product and trim code, and writes doc/linearity.md (about 5 minutes on three cores). The datasheet,

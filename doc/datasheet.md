@@ -117,7 +117,7 @@ layer C of 10 nF or more:
   average net current is at most 5.25 nC per 256 us, 20.5 uA.
 - The double-layer voltage therefore stays below 5.25 nC / C + 20.5 uA × (R + R_SD), where R_SD is
   about 0.4 kOhm. With 10 nF the load itself decays faster than the credit (104 us at 10 kOhm),
-  and the bound tightens to 0.525 V.
+  and the bound tightens to one phase, 0.525 V at 105 uA.
 
 A load slower than the credit (10 kOhm with 100 nF decays with about 1 ms) keeps part of its
 charge when the sequencer counts it as gone, so repeated unbalanced pulses do build up on it. The
@@ -125,10 +125,16 @@ bound above still holds, because the booked charge limits the average current. T
 testbench runs the worst patterns it knows with the model, start held high for 24 ms after the
 hold-off (logic):
 
-| load | pattern | peak double-layer voltage | average net current | bound |
-| --- | --- | --- | --- | --- |
-| 10 kOhm + 100 nF | cathodic 1, no interphase, anodic 2, DIS 4 clocks, full scale | «slow_dl_peak_v» V | «slow_dl_avg_ua» uA | 0.266 V |
-| 10 kOhm + 10 nF | the same patterns | «fast_dl_peak_v» V | «fast_dl_avg_ua» uA | 0.738 V (0.525 V by the load's own decay) |
+| load | peak double-layer voltage | largest average net current | bound on the voltage |
+| --- | --- | --- | --- |
+| 10 kOhm + 100 nF | 0.208 V | 12.7 uA | 0.266 V |
+| 10 kOhm + 10 nF | 0.526 V | 12.7 uA | 0.738 V (0.525 V by the load's own decay) |
+
+The five patterns are full scale in both polarities: 50 clocks against 1 (each pulse leaves almost
+its whole first phase), 1 against 2 with no interphase and 4 clocks of DIS (the running charge
+stays near its limit, the highest peak on 100 nF), and 1 against 16 (the highest average current).
+The peak on 10 nF comes from the 50 against 1 pattern and is one phase at the model's untrimmed
+full scale, 0.1 % above 105 uA.
 
 A reset clears the running charge but not the electrode. After a reset in mid-pulse, the 1024-clock
 hold-off lets a 10 nF load discharge fully through SD, but a 100 nF load keeps about a third of its
@@ -140,37 +146,42 @@ mid-pulse (5.2 ms for 10 kOhm and 100 nF).
 Bring up VDDL and the reference first. The bridge's gate rails, which keep every HV device within
 3.0 V, are biased from I_ref and charge their reservoirs in about 50 us. Then ramp VDD from 0 V to
 its final value in 100 us or more, with the sequencer in reset, so the rails follow it. The
-power-up bench does exactly this at every corner, «powerup figure», against 3.0 V (extracted).
+power-up bench does exactly this, and the largest HV terminal pair from 0 us reads 2.74 to 2.89 V
+over tt, slow and fast against 3.0 V (extracted).
 A faster VDD ramp, or VDD before VDDL, puts up to VDD across the HV switches for tens of
-microseconds while the rails charge (3.6 V at fast with a 2 us ramp).
+microseconds while the rails charge: at fast the bench reads 3.54 V with a 2 us ramp, 3.28 V with
+10 us, 3.05 V with 20 us and 2.94 V with 30 us (extracted, runs while designing).
 
 ## Trim procedure
 
 The full-scale gain is trimmed once per die, at 27 C, VDD 3.3 V and VDDL 1.2 V, with the 5-bit
 `trim` code k. The reference current is split into a fixed 84 % and binary-weighted parts of 1, 2,
-4, 8 and 16 %, so the gain is 0.84 + 0.01·k against code 16 (model, «trim range» from code 0 to
-31 at tt).
+4, 8 and 16 %, so the gain is 0.84 + 0.01·k against code 16 (model: −15.99 % at code 0 and +14.99 % at
+code 31, at tt).
 
-1. Supply the channel from the SoC's own 1 uA reference, the one it will run from.
-2. Connect `stim` through an ammeter to a 1.5 V source and leave `ret` free. Set mcode = 7,
-   ncode = 15, anodic_first low and t_cath = 50, and start a pulse: LS1 connects `stim` to the sink
-   and HS2 holds `ret` at VDD for 50 us.
-3. Read the mean current from 10 us after `phase` rises to its end. The current is within 0.2 % of
-   its final value by then (settle bench).
+1. Power the channel up as above and supply it from the SoC's own 1 uA reference, the one it will
+   run from.
+2. Connect a 0.1 % resistor of 17.4 kOhm between `stim` and `ret`, so the sink sits near 1.5 V at
+   full scale, where the full-scale current is defined. Set mcode = 7, ncode = 15, anodic_first
+   low, t_cath = 50, t_ip = 1, t_anod = 50 and t_dis = 1, and start a pulse. In the cathodic phase
+   HS2 holds `ret` at VDD and LS1 connects `stim` to the sink.
+3. Measure the voltage across the resistor from 10 us after `phase` rises to its fall and divide
+   by the resistance. The current settles within a microsecond of the edge, and the output
+   resistance of 8.9 MOhm or more makes the exact sink voltage matter by less than 0.1 %.
 4. Start from k = 0. For each bit from trim[4] down to trim[0], set the bit and measure; keep the
    bit if the current is at or below 105 uA (105·I_ref), clear it otherwise.
 5. Measure the code found and the next one up, and keep whichever lies nearer 105 uA (the lower one
    on a tie).
 6. Store k in the SoC's non-volatile memory; `trim` is static from then on.
 
-Seven measurements suffice. `make trim` runs the same search on the transistors (tools/trim.py),
+Seven pulses suffice. `make trim` runs the same search on the transistors (tools/trim.py),
 and the trim bench repeats it for every corner and mismatch sample before it measures at the run's
 own corner, temperature and supplies.
 
 | full-scale error against 105·I_ref | mean | sigma | worst | basis |
 | --- | --- | --- | --- | --- |
-| untrimmed (code 16), slow, 3.0 V, 30 mismatch samples | «untrimmed mean» | «untrimmed sigma» | «untrimmed worst» | extracted |
-| trimmed once at 27 C and 3.3 V, then at 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V; tt, slow and fast, 5 samples each | «trimmed mean» | «trimmed sigma» | «trimmed worst» | extracted |
+| untrimmed (code 16), slow, 3.0 V, 30 mismatch samples | −0.13 % | 1.09 % | −2.14 % | extracted |
+| trimmed once at 27 C and 3.3 V, then at 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V; tt, slow and fast, 5 samples each | −0.20 % | 0.24 % | −0.72 % | extracted |
 
 The trimmed error is what the one trim leaves over temperature and supplies. The step of 1 % leaves
 at most 0.5 % at trim, and the drift over temperature and supply makes up the rest.
@@ -183,16 +194,17 @@ at most 0.5 % at trim, and the drift over temperature and supply makes up the re
 
 A fixed charge at each switch edge weighs most at the lowest code. The pulse bench runs the whole
 channel with its sequencer into 10 kOhm + 10 nF, 50/10/50/20 us, and measures both phase charges and
-the charge left on the double layer before SD closes (extracted, tt).
+the charge left on the double layer before SD closes (extracted, tt). The full-scale line is the CI
+run; the lowest code is `make lowcode`, the same bench with m = n = 1, which CI leaves out for time.
 
 | code | cathodic | anodic | worst phase error | net charge |
 | --- | --- | --- | --- | --- |
-| m = n = 1 (50 pC) | «low cath» | «low anod» | «low err» | «low net» |
-| m = 7, n = 15 (5.25 nC) | «fs cath» | «fs anod» | «fs err» | «fs net» |
+| m = n = 1 (50 pC) | 50.50 pC | 50.00 pC | 1.01 % | 0.54 pC (1.08 % of a phase) |
+| m = 7, n = 15 (5.25 nC) | 5.2553 nC | 5.2537 nC | 0.10 % | 1.66 pC (0.032 % of a phase) |
 
-The net charge is of the same size at both codes, about «net pC» pC, so it is a fixed charge of the
-switch edges and not a gain error. At the lowest code it is about 1 % of a phase; at full scale it
-is «fs net» of a phase.
+The net charge grows only threefold while the current grows 105-fold, so most of it is a charge of
+the switch edges that the first phase collects, not a gain error. At the lowest code it is about
+1 % of a phase; both stay well inside the 5.25 pC that the specification allows at full scale.
 
 ### Linearity
 
@@ -200,9 +212,10 @@ The real-number model gives the linearity of every m·n product and every trim c
 and fast; doc/linearity.md holds the record, made by `make linearity`. Its parameters are the
 weight of each DAC bit measured on its own, the leakage of the switched-off units, the trim steps,
 the output resistance, the compliance and the time constants at the phase edges. Mismatch is not
-in the record, so it shows the systematic part only. At every corner the largest DNL is «dnl» LSB
-for the n-DAC and «dnl m» LSB for the m-DAC, and the largest product INL is «inl» LSB, at fast,
-where the leakage of the switched-off n-DAC units lifts the lowest codes.
+in the record, so it shows the systematic part only. Over the three corners the largest DNL is 0.003 LSB for
+the n-DAC and below 0.0001 LSB for the m-DAC, and the largest product INL is 0.08 LSB, at fast,
+where the leakage of the switched-off n-DAC units lifts the lowest codes. One trim step is 0.98 to
+1.07 % of full scale at every code and corner.
 
 ![Trim transfer and product INL, model](linearity.png)
 
@@ -224,22 +237,28 @@ with its parameters R_LOAD and C_DL. Its equations are:
 The parameter file is written by the model bench of `signoff` at each corner; model/typical.params
 is the typical one, generated by `make linearity`. Pass a file with
 `+junstim_parameters=FILE`. The model's full-scale current agrees with the transistors' within
-«agree» % at every corner (model bench, row model_agreement).
+0.006 % at tt, 0.013 % at slow and 0.10 % at fast (model bench, row model_agreement).
 
 ## Area
 
-| block | area | basis |
-| --- | --- | --- |
-| current-copy core (n-DAC and m-DAC arrays, M3, A_v) | 32,104 um² (266 um × 126 um) | drawn, DRC and LVS clean |
-| «other blocks» | | |
-| sequencer | «sequencer area» | routed |
+| block | MOS gate area | MIM and resistor area | area | basis |
+| --- | --- | --- | --- | --- |
+| current-copy core (n-DAC and m-DAC arrays, M3, A_v) | 6,075 um² | 400 um² | 32,104 um² (266 um × 126 um) | drawn, DRC and LVS clean |
+| I_ref mirror, trim and bias copies | 1,562 um² | 0 | about 7,800 um² | estimate |
+| error-current amplifier Z_m | 106 um² | 4,335 um² | about 4,900 um² | estimate |
+| output guard and keeper | 104 um² | 100 um² | about 600 um² | estimate |
+| current-path supply regulator | 71 um² | 14,400 um² | about 14,800 um² | estimate |
+| H-bridge, level shifters and gate rails | 572 um² | 21,769 um² | about 24,600 um² | estimate |
+| analog total | | | about 85,000 um² | |
+| sequencer | | | 107,700 um² die (328 um × 328 um), 31,008 um² of cells | routed |
 
-The other analog blocks are not drawn. Their figures add up the gate area (W·L) of every MOS
-device and the body of every MIM capacitor and resistor from the netlists (tools/block_area.py).
-The drawn core is 5.3 times its own gate and capacitor area, so MOS-heavy blocks will take several
-times their gate area, while the MIM reservoirs of the gate rails and the regulator take about
-their body area. The sequencer's area is dominated by the combinational start test, which
-multiplies m·n by both widths and compares the running charge in one clock.
+The analog blocks other than the core are not drawn. Their gate area (W·L of every MOS device) and
+the body of every MIM capacitor and resistor come from the netlists (tools/block_area.py). The
+drawn core takes about 5 times its own gate and capacitor area, so each estimate is 5 times the
+gate area plus the MIM and resistor bodies, which dominate the regulator and the gate rails. The
+sequencer was placed at 36 % utilisation by the flow. Its cells are dominated by the start test,
+which multiplies m·n by both widths and checks the running charge within one clock; a serial
+check over a few clocks would take a fraction of that area.
 
 ![Drawn core](core_layout.png)
 
@@ -254,5 +273,5 @@ Electrode current and voltages of the full-scale pulse at tt, 10 kOhm + 10 nF, m
 
 - The two high sides conduct together for a few nanoseconds at the swap between the phases, about
   2 pC at 1 kOhm (bridge bench).
-- The supply current reads «supply» uA at tt against a design aim of 50 uA (the limit is 60 uA).
+- The supply current reads 51.4 uA at tt against a design aim of 50 uA (the limit is 60 uA).
 - ngspice gives no noise in transient, and no noise figure is given.

@@ -280,3 +280,13 @@ simulations at the corner named.
     noted it in the CI run), because its sweep began at a 0.2 V sink, where Newton with gmin and
     source stepping failed. Fix: it sweeps down and up from 1.5 V, where Newton converges. The
     figures hold (13.60 against 13.58 MOhm at tt, 8.92 MOhm at fast).
+11. The first CI run with the model, the flow, the power-up bench and a lowest-code pulse took 1819 s
+    and 3.16 CPU hours, over the 30 minutes and 3 hours it must keep. Larger maximum time steps
+    in the startup and settle decks (200 and 100 ns) stopped both at slow with a time step too
+    small on `iref` at 16 us; starting the startup deck from a DC operating point instead of a
+    supply ramp needed ngspice's short transient fallback and left the gate rails uncharged; KLU
+    ran the pulse deck's first 280 us in 58 s against 50 s with the default solver. None of them
+    was kept. Fix: the lowest-code pulse is `make lowcode` and its figures are recorded in the
+    datasheet, the model's DNL rows (and with them the planted n-DAC fault) run at tt, the
+    compliance sweep of the model bench starts at 0.5 V, and `make test` leaves the logic
+    testbench to `signoff`, which runs it anyway.
