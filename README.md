@@ -60,13 +60,18 @@ simulates its extracted netlist (capacitance only).
 
 ## Results
 
-The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 0dbf9e5
-on a clean clone (8 cores): 1504 s of wall time (25 minutes) and 2.70 hours of CPU time for the
+The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 734cfb8
+on a clean clone (8 cores): 1725 s of wall time (29 minutes) and 2.96 hours of CPU time for the
 whole of `.ci/run`. Every transistor figure simulates the channel with the drawn core extracted
-(capacitance only) and every other block on its schematic; the two logic rows come from the Icarus
-testbench. The real-number model and the routed sequencer are not built yet, so their rows have no
-figure. `signoff run signoff/core.toml` passes in the same run, with the core's copy error as its
-own row and its area (32,104 um2) printed as a figure.
+(capacitance only) and every other block on its schematic. The model rows come from the
+real-number model with parameters from those simulations at the same corner, the logic rows from
+the Icarus testbenches, and the flow rows from the sequencer placed and routed by the stock
+OpenROAD flow and timed at the slow and fast corners with a 5 % derate. `signoff run
+signoff/core.toml` passes in the same run, with the core's copy error (−0.007 to 0.004 %) as its
+own row. Both configurations end in SIGNOFF PASS, and the pending list is empty. The four planted
+faults are caught: Z_m's inputs swapped (output resistance), one n-DAC unit of bit 3 left out
+(the model's DNL, 0.99 LSB), the charge limit one count late (3,718 failures in the logic
+benches), and an m-DAC switch on the wrong select line (LVS of the core).
 
 | row | limit | worst (where) | range | basis | status |
 | --- | --- | --- | --- | --- | --- |
@@ -83,14 +88,14 @@ own row and its area (32,104 um2) printed as a figure.
 | loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.637 deg (fast mcode=1 ncode=1 rload=1000) | 64.637 to 70.807 | extracted core, other blocks schematic | met |
 | error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.135 deg (fast mcode=7 ncode=1 rload=10000) | 64.135 to 107.12 | extracted core, other blocks schematic | met |
 | from enable to within 1 % of the final output current | ≤ 12 us | 6.8504 us (slow mcode=7 ncode=15) | 2.2637 to 6.8504 | extracted core, other blocks schematic | met |
-| full-scale current of the real-number model against the transistors | ≤ 1 % | no figure |  | model (not built) | not measured |
-| self-checking sequencer bench around the model | ≤ 0 | 0 (tt) |  | logic | met |
-| unknown outputs after reset in Icarus | ≤ 0 | 0 (tt) |  | logic | met |
-| routed sequencer, slow corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
-| routed sequencer, fast corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
-| routed sequencer, slow corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
-| routed sequencer, fast corner, 5 % derate | ≥ 0 ns | no figure |  | logic | not measured |
-| routed sequencer, detailed-route violations | ≤ 0 | no figure |  | logic | not measured |
+| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
+| self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
+| unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 290.01 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 295.73 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.359 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.123 ns |  | routed sequencer | met |
+| routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
 | lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
 | peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
 | largest V_GS, V_GD, V_GB or V_DS of any HV device from IDLE through the pulse and back to IDLE | ≤ 3 V | 2.9572 V (fast) | 2.8047 to 2.9572 | extracted core, other blocks schematic | met |
@@ -101,13 +106,18 @@ own row and its area (32,104 um2) printed as a figure.
 | largest HV terminal-pair voltage in DIS with 0.5 V left on the double layer | ≤ 3 V | 2.9462 V (fast) | 2.7931 to 2.9462 | extracted core, other blocks schematic | met |
 | loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 66.446 deg (tt mcode=7 ncode=1 rload=10000) | 66.446 to 81.749 | extracted core, other blocks schematic | met |
 | largest HV terminal-pair voltage with en low and through start-up, codes 1 to 105 | ≤ 3 V | 2.8913 V (fast mcode=1 ncode=1) | 2.7527 to 2.8913 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8909 V (fast) | 2.7411 to 2.8909 | extracted core, other blocks schematic | met |
 | control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) |  | extracted core, other blocks schematic | met |
 | largest HV terminal-pair voltage through a full-scale pulse at 1 kOhm + 10 nF, both polarities | ≤ 3 V | 2.9553 V (fast anodic=0) | 2.8022 to 2.9553 | extracted core, other blocks schematic | met |
+| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0019 LSB (tt) |  | model, parameters from the extracted core | met |
+| largest DNL of the m-DAC in the model, n = 15, from each bit's weight measured alone | ≤ 0.5 LSB | 0 LSB (tt) |  | model, parameters from the extracted core | met |
 
 Against the design's own aims: the supply current reads 51.4 uA at tt (aim 50 uA, not reached),
 start-up takes 2.3 to 6.9 us at every code and corner (aim 10 us), and the Z_m loop keeps 64.1
 degrees or more at tt, slow and fast (aim 60 degrees). At the crossing of fast devices with 85 C and
 3.0 V the Z_m margin is 59.1 degrees (doc/crossings.md), below the aim and above the 55-degree row.
+The two stretch rows are missed: the output resistance with the sink at 0.2 V and the 0.03 % net
+charge.
 
 ## Ports
 

@@ -30,7 +30,7 @@ and fast (ff, 3.6 V, VDDL 1.32 V, 85 C).
 | electrode double layer | 10 | | | nF |
 | VDD ramp from 0 V, after VDDL and I_ref are present | 100 | | | us |
 
-Every timing figure assumes the 1 MHz clock; the charge limit counts in units of 1 uA for one
+Every timing figure assumes the 1 MHz clock. The charge limit counts in units of 1 uA for one
 clock period. VDDL and the reference must be present before VDD rises (see Power-up).
 
 ## Pins
@@ -188,7 +188,48 @@ at most 0.5 % at trim, and the drift over temperature and supply makes up the re
 
 ## Characteristics
 
-«results table»
+Every row of the specification and the project, from the CI run of commit 734cfb8 (`signoff run
+signoff/junstim.toml`). "Worst" is the figure nearest its limit over every corner, sample and
+condition that the row names.
+
+| row | limit | worst (where) | range | basis | status |
+| --- | --- | --- | --- | --- | --- |
+| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.7231 % (slow temp=0 vdd=3.0 vddl=1.08 sample 3) | -0.7231 to 0.4715 | extracted core, other blocks schematic | met |
+| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.155 % (slow, 3sigma of 30 samples) | -3.4051 to 3.155 | extracted core, other blocks schematic | met |
+| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.19324 % (slow sample 9) | 0.14075 to 0.19324 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 8.9173 MOhm (fast) | 8.9173 to 16.586 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.1053 MOhm (fast) | 1.1053 to 4.0124 | extracted core, other blocks schematic | missed (stretch) |
+| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | met |
+| net charge, stretch | ≤ 0.03 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | missed (stretch) |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.10099 % (tt) |  | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.29371 % (slow) | 0.030171 to 0.29371 | extracted core, other blocks schematic | met |
+| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 51.411 uA (tt) |  | extracted core, other blocks schematic | met |
+| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.637 deg (fast mcode=1 ncode=1 rload=1000) | 64.637 to 70.807 | extracted core, other blocks schematic | met |
+| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.135 deg (fast mcode=7 ncode=1 rload=10000) | 64.135 to 107.12 | extracted core, other blocks schematic | met |
+| from enable to within 1 % of the final output current | ≤ 12 us | 6.8504 us (slow mcode=7 ncode=15) | 2.2637 to 6.8504 | extracted core, other blocks schematic | met |
+| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
+| self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
+| unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 290.01 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 295.73 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.359 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.123 ns |  | routed sequencer | met |
+| routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
+| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
+| largest V_GS, V_GD, V_GB or V_DS of any HV device from IDLE through the pulse and back to IDLE | ≤ 3 V | 2.9572 V (fast) | 2.8047 to 2.9572 | extracted core, other blocks schematic | met |
+| off high side and SD current while the electrode is above VDD, 1 kOhm + 10 nF, full scale | ≤ 10 nA | 3.6708 nA (fast anodic=0) | 0.30365 to 3.6708 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52596 V (tt anodic=0) | 0.52403 to 0.52596 | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale | ≤ 0.1 % | 0.036765 % (fast anodic=1) | 0.032422 to 0.036765 | extracted core, other blocks schematic | met |
+| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF, both polarities | ≤ 200 us | 104.18 us (slow) | 102.84 to 104.18 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage in DIS with 0.5 V left on the double layer | ≤ 3 V | 2.9462 V (fast) | 2.7931 to 2.9462 | extracted core, other blocks schematic | met |
+| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 66.446 deg (tt mcode=7 ncode=1 rload=10000) | 66.446 to 81.749 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage with en low and through start-up, codes 1 to 105 | ≤ 3 V | 2.8913 V (fast mcode=1 ncode=1) | 2.7527 to 2.8913 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8909 V (fast) | 2.7411 to 2.8909 | extracted core, other blocks schematic | met |
+| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) |  | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage through a full-scale pulse at 1 kOhm + 10 nF, both polarities | ≤ 3 V | 2.9553 V (fast anodic=0) | 2.8022 to 2.9553 | extracted core, other blocks schematic | met |
+| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0019 LSB (tt) |  | model, parameters from the extracted core | met |
+| largest DNL of the m-DAC in the model, n = 15, from each bit's weight measured alone | ≤ 0.5 LSB | 0 LSB (tt) |  | model, parameters from the extracted core | met |
 
 ### Charge at the lowest code and at full scale
 
