@@ -276,3 +276,57 @@ coupling of the loops through the supply switch (about 2 %).
      - minor
      - None in the design; the figure is measured.
      - ``supply_current`` (pulse bench at tt, also printed at slow and fast).
+
+Review of the power-up order, the charge limit and the model
+------------------------------------------------------------
+
+The power-up order, the restated guarantee of the charge limit and the real-number model were
+given to one fresh reviewer after they were built, with the specification and the plan. It worked
+the cases with a cycle-accurate script of the sequencer's arithmetic and with the sequencer and the
+model in Icarus, and read the stored transistor runs; it ran no transistor simulation. It found
+these cases sound: the sequencer's register widths, rounding and decay credit; the average-current
+bound of 20.5 uA; the bound for loads slower than the credit (10 kOhm with 100 nF and with 1 uF, 1
+kOhm with 100 nF); the wait after a reset; the model's signs, compliance law and leakage; power-down
+with VDD falling fast; and releasing reset before or after VDD settles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - 25
+     - Pump one sign with small unbalanced pulses, then switch to full-scale pulses of the other
+       sign. A 10 nF load has already lost the booked charge, but the start test counted it as room
+       for the opposite phase, so the electrode took both: 0.96 V at 1 kOhm and 0.81 V at 10 kOhm
+       (sequencer and model in Icarus, 3.6 V), and an estimated 3.1 to 3.3 V on the electrode
+       side's clamp pair at fast.
+     - serious
+     - A start now waits for the running charge to reach zero, so booked charge never makes room
+       for a phase. Balanced pulses still follow at once; the trains peak at 0.526 V on 10 nF.
+     - ``logic_bench``: the pump-then-reverse trains of tb_channel at 1 and 10 kOhm, and the
+       residual-charge cases of tb_sequencer; the planted fault ``charge_limit_late``.
+   * - 26
+     - The power-up condition gave a duration, not a slew: VDD at 3.3 V within 5 us and 3.6 V by
+       100 us, or a dip to 2 V for 15 us with a fast recovery, recreates the fast ramp (3.05 V on
+       the off low side's V_GD at a 20 us ramp).
+     - moderate
+     - The datasheet requires a slew of 36 mV/us at most at every level, and reset with a new
+       ramp after any dip below 3.0 V.
+     - ``powerup_hv_vmax`` at the 100 us linear ramp; the dip is a stated condition, not simulated.
+   * - 27
+     - The charge limit counts clock periods in units of I_ref, so a slower clock or a high full
+       scale gives more charge per phase (0.553 V on 10 nF at 0.95 MHz).
+     - minor
+     - The datasheet states that the bounds scale with the full-scale gain and 1 MHz / f_clk.
+     - None; a statement of the interface.
+   * - 28
+     - Suspected, not shown: with VDDL or I_ref lost while VDD stays up, the gate rails lose their
+       bias and vgl may drift towards VDD.
+     - unknown
+     - The datasheet requires VDDL and the reference whenever VDD is up, and VDD off first.
+     - Not simulated.
+

@@ -59,9 +59,8 @@ module sequencer (
     logic [12:0] q_second_reg;
 
     // Running charge in units of 1/256 of 1 uA for one clock (cathodic positive).
-    // Every accepted phase leaves |Q| below 5251 units (the start test rounds the
-    // magnitude up, so the true value is within one unit of the tested one) and the
-    // decay credit never grows |Q|, so 5251 * 256 < 2**21 fits 22 bits signed.
+    // A pulse starts only at zero and each phase holds at most 5250 units, so
+    // 5250 * 256 < 2**21 fits 22 bits signed.
     logic signed [21:0] charge;
     logic signed [21:0] charge_next;
     logic        [20:0] charge_magnitude;
@@ -76,10 +75,6 @@ module sequencer (
     logic [14:0] q_anod;
     logic [14:0] q_first;
     logic [14:0] q_second;
-    logic [12:0] units_up;
-    logic signed [17:0] charge_units;
-    logic signed [17:0] after_first;
-    logic signed [17:0] after_second;
     logic refuse;
     logic accept;
 
@@ -89,25 +84,15 @@ module sequencer (
     assign q_first = anodic_first ? q_anod : q_cath;
     assign q_second = anodic_first ? q_cath : q_anod;
 
-    // Round the magnitude of Q up to whole units for the start test
     assign charge_magnitude = charge < 22'sd0 ? 21'(-charge) : 21'(charge);
-    assign units_up = 13'((charge_magnitude + 21'd255) >> 8);
-    assign charge_units = charge < 22'sd0
-        ? -$signed({5'd0, units_up})
-        : $signed({5'd0, units_up});
 
-    assign after_first = anodic_first
-        ? charge_units - $signed({3'd0, q_first})
-        : charge_units + $signed({3'd0, q_first});
-    assign after_second = anodic_first
-        ? after_first + $signed({3'd0, q_second})
-        : after_first - $signed({3'd0, q_second});
-
+    // Start only once the running charge has decayed to zero. A load that decays faster than
+    // the credit may already have lost a charge that is still booked, so booked charge of one
+    // sign cannot make room for a phase of the other: the electrode would take both.
     assign refuse = !holdoff_done
         || t_cath == 8'd0 || t_anod == 8'd0
         || q_cath > CHARGE_LIMIT || q_anod > CHARGE_LIMIT
-        || after_first > CHARGE_LIMIT || after_first < -CHARGE_LIMIT
-        || after_second > CHARGE_LIMIT || after_second < -CHARGE_LIMIT;
+        || charge_magnitude != 21'd0;
 
     assign accept = state == IDLE && start && !refuse;
 

@@ -16,7 +16,8 @@ module tb_channel;
     localparam real R_LOAD = 10.0e3;
     localparam real C_FAST = 10.0e-9;
     localparam real C_SLOW = 100.0e-9;
-    localparam int SLOW_RUNS = 5;
+    localparam int SLOW_RUNS = 7;
+    localparam real R_FAST_LOAD = 1.0e3;
     localparam int SLOW_CLOCKS = 24000;
     localparam int SLOW_REPORT_CLOCKS = 4000;
 
@@ -263,7 +264,8 @@ module tb_channel;
     endtask
 
     // Slow double-layer runs: one sequencer per pattern with start held high, driving a
-    // 100 nF and a 10 nF electrode. These models step at 250 ns to keep the runtime down.
+    // 100 nF electrode and a 10 nF one at 10 kOhm and at 1 kOhm. A pattern may change half way
+    // through the run. These models step at 250 ns to keep the runtime down.
     // Clock edges stay on the step grid, but the coarse tail reads the worst 100 nF peak
     // about 2 % below a 10 ns run.
     logic       slow_rst_n = 1'b1;
@@ -278,6 +280,14 @@ module tb_channel;
     logic [7:0] slow_t_ip [SLOW_RUNS];
     logic [7:0] slow_t_anod [SLOW_RUNS];
     logic [7:0] slow_t_dis [SLOW_RUNS];
+    bit         slow_reverse [SLOW_RUNS];
+    logic       slow_next_anodic [SLOW_RUNS];
+    logic [7:0] slow_next_t_cath [SLOW_RUNS];
+    logic [7:0] slow_next_t_ip [SLOW_RUNS];
+    logic [7:0] slow_next_t_anod [SLOW_RUNS];
+    logic [7:0] slow_next_t_dis [SLOW_RUNS];
+    bit         slow_second_half = 1'b0;
+    real        slow_peak_1k [SLOW_RUNS];
     real        slow_net [SLOW_RUNS];
     real        slow_net_fast [SLOW_RUNS];
     real        slow_peak [SLOW_RUNS];
@@ -290,17 +300,25 @@ module tb_channel;
         logic       hs1, hs2, ls1, ls2, sd, dump;
         real        i_stim, i_sink, v_sink, v_dl;
         real        i_stim_fast, i_sink_fast, v_sink_fast, v_dl_fast;
+        real        i_stim_1k, i_sink_1k, v_sink_1k, v_dl_1k;
+        real        peak_1k = 0.0;
+        logic       next;
         real        net = 0.0;
         real        net_fast = 0.0;
         real        peak = 0.0;
         real        peak_fast = 0.0;
         logic [3:0] bridge_seen = 4'b1100;
 
+        assign next = slow_second_half && slow_reverse[run];
+
         sequencer dut (
             .clk(clk), .rst_n(slow_rst_n), .start(slow_start),
-            .anodic_first(slow_anodic[run]), .ncode(4'd15), .mcode(3'd7),
-            .t_cath(slow_t_cath[run]), .t_ip(slow_t_ip[run]), .t_anod(slow_t_anod[run]),
-            .t_dis(slow_t_dis[run]),
+            .anodic_first(next ? slow_next_anodic[run] : slow_anodic[run]),
+            .ncode(4'd15), .mcode(3'd7),
+            .t_cath(next ? slow_next_t_cath[run] : slow_t_cath[run]),
+            .t_ip(next ? slow_next_t_ip[run] : slow_t_ip[run]),
+            .t_anod(next ? slow_next_t_anod[run] : slow_t_anod[run]),
+            .t_dis(next ? slow_next_t_dis[run] : slow_t_dis[run]),
             .busy(busy), .refused(refused), .en(en), .phase(phase), .msw(msw), .nsw(nsw),
             .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump)
         );
@@ -319,10 +337,18 @@ module tb_channel;
             .i_stim(i_stim_fast), .i_sink(i_sink_fast), .v_sink(v_sink_fast), .v_dl(v_dl_fast)
         );
 
+        junstim_model #(.STEP_NS(SLOW_STEP), .R_LOAD(R_FAST_LOAD), .C_DL(C_FAST)) electrode_1k (
+            .vdd(vdd), .iref(iref), .trim(trim),
+            .en(en), .phase(phase), .msw(msw), .nsw(nsw),
+            .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump),
+            .i_stim(i_stim_1k), .i_sink(i_sink_1k), .v_sink(v_sink_1k), .v_dl(v_dl_1k)
+        );
+
         // Keep the sums local and publish them, since array writes on every step are slow
         initial begin
             slow_peak[run] = 0.0;
             slow_peak_fast[run] = 0.0;
+            slow_peak_1k[run] = 0.0;
             #(SLOW_STEP / 2);
             while (!slow_done) begin
                 if (slow_measuring) begin
@@ -337,6 +363,10 @@ module tb_channel;
                     if (v_dl_fast > peak_fast || -v_dl_fast > peak_fast) begin
                         peak_fast = v_dl_fast > 0.0 ? v_dl_fast : -v_dl_fast;
                         slow_peak_fast[run] = peak_fast;
+                    end
+                    if (v_dl_1k > peak_1k || -v_dl_1k > peak_1k) begin
+                        peak_1k = v_dl_1k > 0.0 ? v_dl_1k : -v_dl_1k;
+                        slow_peak_1k[run] = peak_1k;
                     end
                 end
                 bridge_seen = {hs1, hs2, ls1, ls2};
@@ -357,6 +387,19 @@ module tb_channel;
         slow_t_ip[run] = 8'(width_ip);
         slow_t_anod[run] = 8'(width_anod);
         slow_t_dis[run] = 8'(width_dis);
+        slow_reverse[run] = 1'b0;
+    endtask
+
+    // Change one slow run's pulse half way through
+    task automatic slow_reversal(int run, string label, bit anodic, int width_cath, int width_ip,
+                                 int width_anod, int width_dis);
+        slow_label[run] = {slow_label[run], label};
+        slow_reverse[run] = 1'b1;
+        slow_next_anodic[run] = anodic;
+        slow_next_t_cath[run] = 8'(width_cath);
+        slow_next_t_ip[run] = 8'(width_ip);
+        slow_next_t_anod[run] = 8'(width_anod);
+        slow_next_t_dis[run] = 8'(width_dis);
     endtask
 
     // Run every pattern alongside the pulse checks, start held high after the hold-off
@@ -366,6 +409,12 @@ module tb_channel;
         slow_pattern(2, "cathodic-first, t 1/0/2/4", 1'b0, 1, 0, 2, 4);
         slow_pattern(3, "anodic-first, t 2/0/1/4", 1'b1, 2, 0, 1, 4);
         slow_pattern(4, "cathodic-first, t 1/0/16/0", 1'b0, 1, 0, 16, 0);
+
+        // Pump one sign, then reverse: a fast load has lost what is still booked
+        slow_pattern(5, "cathodic 2/0/1/1", 1'b0, 2, 0, 1, 1);
+        slow_reversal(5, ", then anodic 1/0/49/0", 1'b1, 1, 0, 49, 0);
+        slow_pattern(6, "anodic 1/0/2/1", 1'b1, 1, 0, 2, 1);
+        slow_reversal(6, ", then cathodic 49/0/1/0", 1'b0, 49, 0, 1, 0);
 
         // Reset with the main bench and wait out the hold-off
         #200;
@@ -382,6 +431,10 @@ module tb_channel;
         repeat (SLOW_CLOCKS) begin
             @(posedge clk);
             slow_clock++;
+            if (slow_clock == SLOW_CLOCKS / 2) begin
+                #(PERIOD / 4);
+                slow_second_half = 1'b1;
+            end
         end
         slow_measuring = 1'b0;
         settle();
@@ -394,11 +447,14 @@ module tb_channel;
     task automatic slow_double_layer();
         real run_seconds, average_bound, bound, bound_fast, average, average_fast;
         real peak, peak_fast, worst_average, worst_average_fast, worst_peak, worst_peak_fast;
-        real peak_now, peak_fast_now;
+        real peak_now, peak_fast_now, one_phase, worst_peak_1k;
 
         average_bound = LIMIT * CHARGE_UNIT / (CREDIT_CLOCKS * PERIOD * 1.0e-9);
         bound = LIMIT * CHARGE_UNIT / C_SLOW + average_bound * (R_LOAD + channel.r_sd);
         bound_fast = LIMIT * CHARGE_UNIT / C_FAST + average_bound * (R_LOAD + channel.r_sd);
+
+        // Both 10 nF loads decay faster than the credit, so they hold at most one phase
+        one_phase = LIMIT * CHARGE_UNIT / C_FAST * (1.0 + GAIN_TOLERANCE);
         $display("  mean net current bound %.2f uA (%0d units per %0d clocks)",
                  average_bound * 1.0e6, LIMIT, CREDIT_CLOCKS);
         $display("  |v_dl| bound %.4f V at 100 nF, %.4f V at 10 nF (%0d units / C %s",
@@ -425,13 +481,16 @@ module tb_channel;
         worst_average_fast = 0.0;
         worst_peak = 0.0;
         worst_peak_fast = 0.0;
+        worst_peak_1k = 0.0;
         for (int run = 0; run < SLOW_RUNS; run++) begin
             average = slow_net[run] / run_seconds;
             average_fast = slow_net_fast[run] / run_seconds;
             peak = slow_peak[run];
             peak_fast = slow_peak_fast[run];
-            $display("  %-40s 100 nF %.4f V, 10 nF %.4f V, mean %6.2f uA", slow_label[run],
-                     peak, peak_fast, average * 1.0e6);
+            $display("  %-46s 100 nF %.4f V, 10 nF %.4f V (1 kOhm %.4f V), mean %6.2f uA",
+                     slow_label[run], peak, peak_fast, slow_peak_1k[run], average * 1.0e6);
+            if (peak_fast > one_phase || slow_peak_1k[run] > one_phase)
+                fail($sformatf("%s: |v_dl| above one phase at 10 nF", slow_label[run]));
             if (magnitude(average) > average_bound || magnitude(average_fast) > average_bound)
                 fail($sformatf("%s: mean net current above the bound", slow_label[run]));
             if (peak > bound)
@@ -442,6 +501,7 @@ module tb_channel;
             worst_average_fast = larger(worst_average_fast, magnitude(average_fast));
             worst_peak = larger(worst_peak, peak);
             worst_peak_fast = larger(worst_peak_fast, peak_fast);
+            worst_peak_1k = larger(worst_peak_1k, slow_peak_1k[run]);
         end
 
         $display("slow_dl_peak_v = %.4f", worst_peak);
@@ -450,6 +510,8 @@ module tb_channel;
         $display("fast_dl_peak_v = %.4f", worst_peak_fast);
         $display("fast_dl_avg_ua = %.3f", worst_average_fast * 1.0e6);
         $display("fast_dl_bound_v = %.4f", bound_fast);
+        $display("fast_1k_dl_peak_v = %.4f", worst_peak_1k);
+        $display("one_phase_v = %.4f", one_phase);
     endtask
 
     // Test sequence

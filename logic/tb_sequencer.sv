@@ -103,12 +103,6 @@ module tb_sequencer;
         return value < 0 ? -value : value;
     endfunction
 
-    // Integer part of the running charge, magnitude rounded up
-    function automatic int charge_units(int charge);
-        if (charge >= 0) return (charge + 255) / 256;
-        return -((-charge + 255) / 256);
-    endfunction
-
     function automatic int decayed(int charge);
         int credit;
         credit = abs_int(charge) / 256;
@@ -118,18 +112,11 @@ module tb_sequencer;
 
     function automatic bit refusal(bit anodic, int m, int n, int width_cath, int width_anod,
                                    int charge, int clock);
-        int q, q_cath, q_anod, sign, q_first, q_second, after_first, after_second;
+        int q;
         q = m * n;
-        q_cath = q * width_cath;
-        q_anod = q * width_anod;
-        sign = anodic ? -1 : 1;
-        q_first = anodic ? q_anod : q_cath;
-        q_second = anodic ? q_cath : q_anod;
-        after_first = charge_units(charge) + sign * q_first;
-        after_second = after_first - sign * q_second;
         return clock <= HOLDOFF || width_cath == 0 || width_anod == 0
-            || q_cath > LIMIT || q_anod > LIMIT
-            || abs_int(after_first) > LIMIT || abs_int(after_second) > LIMIT;
+            || q * width_cath > LIMIT || q * width_anod > LIMIT
+            || charge != 0;
     endfunction
 
     // Advance the model at each rising edge
@@ -435,7 +422,7 @@ module tb_sequencer;
     // uses the probe settings.
     task automatic running_charge(string label, bit first_anodic, bit probe_anodic,
                                   int probe_cath, int probe_anod);
-        int refusals, acceptances, count, expected, charge, sign, after_first, after_second;
+        int refusals, acceptances, count, expected, charge;
         bit was_busy;
         wait_drained();
         settle();
@@ -460,16 +447,10 @@ module tb_sequencer;
         settle();
         start = 1'b0;
 
-        // Count the decay steps until the probe fits, directly
+        // Count the decay steps until the running charge is zero, directly
         expected = 0;
         charge = (first_anodic ? -5145 : 5145) * 256;
-        sign = probe_anodic ? -1 : 1;
-        for (int step = 0; step < 100000; step++) begin
-            after_first = charge_units(charge)
-                + sign * 105 * (probe_anodic ? probe_anod : probe_cath);
-            after_second = after_first
-                - sign * 105 * (probe_anodic ? probe_cath : probe_anod);
-            if (abs_int(after_first) <= LIMIT && abs_int(after_second) <= LIMIT) break;
+        for (int step = 0; step < 100000 && charge != 0; step++) begin
             charge = decayed(charge);
             expected++;
         end
@@ -609,7 +590,9 @@ module tb_sequencer;
         running_charge("anodic-first residual, cathodic 105/5250", 1'b1, 1'b0, 1, 50);
         running_charge("cathodic-first residual, anodic 105/5250", 1'b0, 1'b1, 50, 1);
 
-        $display("Opposite first phase against a residual charge");
+        // A fast load may have lost the booked charge already, so the opposite phase would
+        // add to the electrode while it cancels in the books
+        $display("Either phase against a residual charge");
         wait_drained();
         settle();
         set_pulse(1'b0, 7, 15, 50, 1, 1, 0);
@@ -617,10 +600,23 @@ module tb_sequencer;
         wait_idle();
         settle();
         set_pulse(1'b0, 7, 15, 5, 1, 5, 0);
-        expect_start("cathodic-first +525 on top of it", 1'b0);
+        expect_start("balanced cathodic-first on top of it", 1'b0);
         settle();
         set_pulse(1'b1, 7, 15, 1, 1, 50, 0);
-        expect_start("anodic-first -5250 against it", 1'b1);
+        expect_start("anodic-first -5250 against it", 1'b0);
+        wait_drained();
+        settle();
+        set_pulse(1'b1, 7, 15, 1, 1, 50, 0);
+        expect_start("anodic-first once it has decayed", 1'b1);
+        wait_idle();
+        wait_drained();
+        settle();
+        set_pulse(1'b1, 7, 15, 50, 10, 50, 0);
+        expect_start("balanced pulse", 1'b1);
+        wait_idle();
+        settle();
+        set_pulse(1'b0, 7, 15, 50, 10, 50, 0);
+        expect_start("balanced pulse right after it", 1'b1);
         wait_idle();
 
         $display("Reset in mid-pulse");

@@ -134,9 +134,11 @@ charge.
 | busy, refused | VDDL | pulse in progress; start refused (one clock) |
 
 A start is refused when either width is 0, when m·n·t_cath or m·n·t_anod exceeds 5250 (5.25 nC at
-1 uA and 1 MHz), or when the running charge of the double layer would leave ±5250 after either
-phase. The running charge decays while SD is on, at a rate the slowest specified load guarantees.
-After reset every start is refused for 1024 clocks. Details are in the datasheet (doc/datasheet.md).
+1 uA and 1 MHz), or while the running charge of the double layer is not zero. The running charge
+decays while SD is on with a 256 us time constant, so a balanced pulse can follow at once and an
+unbalanced one waits for its net charge to decay. After reset every start is refused for 1024
+clocks. Details, and what the limit guarantees for each load, are in the datasheet
+(doc/datasheet.md).
 
 ## Set-up and use
 

@@ -25,10 +25,10 @@ and fast (ff, 3.6 V, VDDL 1.32 V, 85 C).
 | VDDL, logic and low-voltage devices | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | 0 | 27 | 85 | C |
 | I_ref, drawn out of `iref` | | 1 | | uA |
-| clock `clk` | | 1 | | MHz |
+| clock `clk` (the charge limit scales with 1 MHz / f_clk) | | 1 | | MHz |
 | electrode series resistance | 1 | | 10 | kOhm |
 | electrode double layer | 10 | | | nF |
-| VDD ramp from 0 V, after VDDL and I_ref are present | 100 | | | us |
+| VDD slew at power-up, after VDDL and I_ref are present | | | 36 | mV/us |
 
 Every timing figure assumes the 1 MHz clock. The charge limit counts in units of 1 uA for one
 clock period. VDDL and the reference must be present before VDD rises (see Power-up).
@@ -103,38 +103,50 @@ The sequencer refuses a start, with one clock of `refused`, when:
 
 - t_cath or t_anod is 0
 - m·n·t_cath or m·n·t_anod exceeds 5250 units (5.25 nC at 1 uA and 1 MHz)
-- the running charge would leave ±5250 units after the first or the second phase
+- the running charge is not zero
 - fewer than 1024 clocks have passed since reset
 
 The running charge books each phase's charge at its end, cathodic positive, with 8 fractional
 bits. While SD is on (IDLE and DIS) it is credited with a decay of 1/256 of itself per clock, a 256
-us time constant. This is what the limit guarantees for every load of 1 to 10 kOhm with a double
-layer C of 10 nF or more:
+us time constant, and below one unit it falls by one fractional bit per clock until it reaches
+zero. A balanced pulse (t_cath = t_anod) books exactly zero, so balanced pulses can follow each
+other without a pause. After an unbalanced pulse the next start waits for the booked net charge to
+decay: 2,586 clocks after a full-scale 50 against 1 pulse, 1,591 clocks after a net of 105 units.
 
-- Each phase delivers at most 5.25 nC, so one phase moves the double layer by at most 5.25 nC / C
-  (0.525 V at 10 nF).
-- The booked charge never leaves ±5.25 nC. Its credit is the only way it falls, so the long-run
-  average net current is at most 5.25 nC per 256 us, 20.5 uA.
-- The double-layer voltage therefore stays below 5.25 nC / C + 20.5 uA × (R + R_SD), where R_SD is
-  about 0.4 kOhm. With 10 nF the load itself decays faster than the credit (104 us at 10 kOhm),
-  and the bound tightens to one phase, 0.525 V at 105 uA.
+A start must wait for zero because a load that decays faster than the credit loses its charge
+while the books still hold it. Booked charge of one sign therefore cannot make room for a phase of
+the other sign: the electrode would take both. This is what the limit guarantees for every load of
+1 to 10 kOhm with a double layer C of 10 nF or more, at 1 uA and 1 MHz:
 
-A load slower than the credit (10 kOhm with 100 nF decays with about 1 ms) keeps part of its
-charge when the sequencer counts it as gone, so repeated unbalanced pulses do build up on it. The
-bound above still holds, because the booked charge limits the average current. The channel
-testbench runs the worst patterns it knows with the model, start held high for 24 ms after the
-hold-off (logic):
+- Each phase delivers at most 5.25 nC.
+- A load that decays at least as fast as the credit, (R + R_SD)·C ≤ 256 us with R_SD about
+  0.4 kOhm, is back near zero at every start, so its double layer never holds more than one
+  phase: 5.25 nC / C, 0.525 V at 10 nF. This covers 10 nF at every resistance up to 10 kOhm
+  (104 us at 10 kOhm, 14 us at 1 kOhm).
+- The booked charge never leaves ±5.25 nC and falls only by the credit, so the long-run average
+  net current is at most 5.25 nC per 256 us, 20.5 uA. With the wait for zero, the worst pulse
+  train reaches about 2 uA.
+- A slower load keeps part of its charge when the books reach zero, so repeated unbalanced pulses
+  build up on it. Its double-layer voltage stays below 5.25 nC / C + 20.5 uA × (R + R_SD).
 
-| load | peak double-layer voltage | largest average net current | bound on the voltage |
+The bounds scale with the full-scale gain and with 1 MHz / f_clk, because the limit counts clock
+periods in units of I_ref: a clock 5 % slow, or a full scale 4 % high, gives the same percentage
+more charge per phase.
+
+The channel testbench runs seven pulse trains at full scale with the model, start held high for
+24 ms after the hold-off, on 10 kOhm + 100 nF, 10 kOhm + 10 nF and 1 kOhm + 10 nF (logic):
+
+| load | peak double-layer voltage | largest average net current | bound |
 | --- | --- | --- | --- |
-| 10 kOhm + 100 nF | 0.208 V | 12.7 uA | 0.266 V |
-| 10 kOhm + 10 nF | 0.526 V | 12.7 uA | 0.738 V (0.525 V by the load's own decay) |
+| 10 kOhm + 100 nF | 0.057 V | 2.15 uA | 0.266 V |
+| 10 kOhm + 10 nF | 0.526 V | 2.15 uA | 0.536 V (one phase with 2 % gain error) |
+| 1 kOhm + 10 nF | 0.526 V | 2.15 uA | 0.536 V (one phase with 2 % gain error) |
 
-The five patterns are full scale in both polarities: 50 clocks against 1 (each pulse leaves almost
-its whole first phase), 1 against 2 with no interphase and 4 clocks of DIS (the running charge
-stays near its limit, the highest peak on 100 nF), and 1 against 16 (the highest average current).
-The peak on 10 nF comes from the 50 against 1 pattern and is one phase at the model's untrimmed
-full scale, 0.1 % above 105 uA.
+The trains are 50 clocks against 1 in both polarities (each pulse leaves almost its whole first
+phase), 1 against 2 and 2 against 1 with 4 clocks of DIS, 1 against 16, and two that pump one sign
+with small unbalanced pulses for 12 ms and then switch to full-scale pulses of the other sign. The
+peak on 10 nF is one phase at the model's untrimmed full scale, 0.1 % above 105 uA. The average is
+taken over the 24 ms window and counts the first pulse in full.
 
 A reset clears the running charge but not the electrode. After a reset in mid-pulse, the 1024-clock
 hold-off lets a 10 nF load discharge fully through SD, but a 100 nF load keeps about a third of its
@@ -145,12 +157,21 @@ mid-pulse (5.2 ms for 10 kOhm and 100 nF).
 
 Bring up VDDL and the reference first. The bridge's gate rails, which keep every HV device within
 3.0 V, are biased from I_ref and charge their reservoirs in about 50 us. Then ramp VDD from 0 V to
-its final value in 100 us or more, with the sequencer in reset, so the rails follow it. The
+its final value in 100 us or more (36 mV/us at most), with the sequencer in reset, so the rails
+follow it. The
 power-up bench does exactly this, and the largest HV terminal pair from 0 us reads 2.74 to 2.89 V
 over tt, slow and fast against 3.0 V (extracted).
 A faster VDD ramp, or VDD before VDDL, puts up to VDD across the HV switches for tens of
 microseconds while the rails charge: at fast the bench reads 3.54 V with a 2 us ramp, 3.28 V with
 10 us, 3.05 V with 20 us and 2.94 V with 30 us (extracted, runs while designing).
+
+The condition is a slew, not a duration: VDD must rise no faster than 36 mV/us (3.6 V in 100 us)
+at every level, because the low rail vgl follows VDD only through a small diode. A VDD that jumps
+to 3.3 V and then creeps to 3.6 V breaks it although it takes 100 us. After any dip of VDD below
+3.0 V, hold the sequencer in reset and let VDD rise again at that slew, since vgl discharges in
+about 12 us while VDD is low. Keep VDDL and the reference present whenever VDD is up, and remove VDD
+first at power-down: the gate rails lose their bias without them. Only the linear ramp from 0 V
+has been simulated; the dip and the loss of VDDL are conditions, not results.
 
 ## Trim procedure
 
@@ -291,15 +312,16 @@ is the typical one, generated by `make linearity`. Pass a file with
 | current-path supply regulator | 71 um² | 14,400 um² | about 14,800 um² | estimate |
 | H-bridge, level shifters and gate rails | 572 um² | 21,769 um² | about 24,600 um² | estimate |
 | analog total | | | about 85,000 um² | |
-| sequencer | | | 107,700 um² die (328 um × 328 um), 31,008 um² of cells | routed |
+| sequencer | | | 92,700 um² die (304 um × 304 um), 25,826 um² of cells | routed |
 
 The analog blocks other than the core are not drawn. Their gate area (W·L of every MOS device) and
 the body of every MIM capacitor and resistor come from the netlists (tools/block_area.py). The
 drawn core takes about 5 times its own gate and capacitor area, so each estimate is 5 times the
 gate area plus the MIM and resistor bodies, which dominate the regulator and the gate rails. The
-sequencer was placed at 36 % utilisation by the flow. Its cells are dominated by the start test,
-which multiplies m·n by both widths and checks the running charge within one clock; a serial
-check over a few clocks would take a fraction of that area.
+sequencer was placed at 36 % utilisation by the flow (`make flow`, run while designing; CI runs the
+same script). Its cells are dominated by the start test, which multiplies m·n by both widths within
+one clock, and by the 22-bit running charge with its decay; a serial test over a few clocks would
+take a fraction of that area.
 
 ![Drawn core](core_layout.png)
 

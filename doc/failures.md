@@ -228,6 +228,17 @@ simulations at the corner named.
    knee came out one sweep step low and that a bit 0 with almost no current above the offset gave
    weights near 1e17 instead of an error. Both are fixed and the tests now pass.
 
+## Charge limit against a fast load (logic bench, rows logic_bench)
+
+1. The review of the restated guarantee showed that a 10 nF load could take two phases: pulses that
+   pump one sign leave booked charge that the load has already lost, and the start test counted
+   it as room for a phase of the other sign (0.96 V at 1 kOhm + 10 nF in the reviewer's Icarus run,
+   against 0.525 V). Cause: the running charge is an upper bound of the electrode's charge only in
+   its own sign. Fix: a start waits for the running charge to reach zero, which also removed the
+   start test's adders. The channel testbench's pump-then-reverse trains peak at 0.526 V, and the
+   planted logic fault changed from a limit of 5251 units, which no single phase can reach under
+   the new test, to the running charge compared one unit late.
+
 ## Bench failures
 
 1. The stb deck's operating point put the bridge's level-shifter latches in the wrong state, with
