@@ -115,15 +115,8 @@ module tb_channel;
         phase_seen = 1'b0;
     endtask
 
-    // Count unknown outputs once reset has been applied
-    wire [21:0] all_outputs = {busy, refused, en, phase, msw, nsw, hs1, hs2, ls1, ls2, sd, dump};
-
-    always @(all_outputs or reset_applied) begin
-        if (reset_applied && $isunknown(all_outputs)) begin
-            reset_unknown++;
-            $display("  unknown output at %0t: %b", $time, all_outputs);
-        end
-    end
+    // Unknown-output watch and stimulus helpers
+    `include "tb_stimulus.svh"
 
     // Arm the check once the flops have taken the reset
     always @(negedge rst_n) begin
@@ -131,8 +124,6 @@ module tb_channel;
         reset_applied = 1'b1;
     end
 
-    // Stimulus helpers
-    `include "tb_stimulus.svh"
 
     task automatic wait_idle();
         int count;

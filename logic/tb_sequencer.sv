@@ -220,15 +220,8 @@ module tb_sequencer;
         compare("falling");
     end
 
-    // Watch for unknown outputs once reset has been applied
-    wire [21:0] all_outputs = {busy, refused, en, phase, msw, nsw, hs1, hs2, ls1, ls2, sd, dump};
-
-    always @(all_outputs or reset_applied) begin
-        if (reset_applied && $isunknown(all_outputs)) begin
-            reset_unknown++;
-            $display("  unknown output at %0t: %b", $time, all_outputs);
-        end
-    end
+    // Unknown-output watch and stimulus helpers
+    `include "tb_stimulus.svh"
 
     always @(negedge rst_n) begin
         #1;
@@ -288,8 +281,6 @@ module tb_sequencer;
         end
     endtask
 
-    // Stimulus helpers
-    `include "tb_stimulus.svh"
 
     // Drive start for exactly one rising edge and return the response
     int fired_clock = 0;

@@ -1,4 +1,14 @@
-// Testbench stimulus helpers
+// Testbench helpers
+
+// Count unknown outputs once reset has been applied
+wire [21:0] all_outputs = {busy, refused, en, phase, msw, nsw, hs1, hs2, ls1, ls2, sd, dump};
+
+always @(all_outputs or reset_applied) begin
+    if (reset_applied && $isunknown(all_outputs)) begin
+        reset_unknown++;
+        $display("  unknown output at %0t: %b", $time, all_outputs);
+    end
+end
 
 // Inputs change a quarter clock after a falling edge, well away from both edges
 task automatic next_slot();

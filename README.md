@@ -60,8 +60,8 @@ simulates its extracted netlist (capacitance only).
 
 ## Results
 
-The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 734cfb8
-on a clean clone (8 cores): 1725 s of wall time (29 minutes) and 2.96 hours of CPU time for the
+The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 205d01e
+on a clean clone (8 cores): 1529 s of wall time (25 minutes) and 2.62 hours of CPU time for the
 whole of `.ci/run`. Every transistor figure simulates the channel with the drawn core extracted
 (capacitance only) and every other block on its schematic. The model rows come from the
 real-number model with parameters from those simulations at the same corner, the logic rows from
@@ -70,8 +70,8 @@ OpenROAD flow and timed at the slow and fast corners with a 5 % derate. `signoff
 signoff/core.toml` passes in the same run, with the core's copy error (−0.007 to 0.004 %) as its
 own row. Both configurations end in SIGNOFF PASS, and the pending list is empty. The four planted
 faults are caught: Z_m's inputs swapped (output resistance), one n-DAC unit of bit 3 left out
-(the model's DNL, 0.99 LSB), the charge limit one count late (3,718 failures in the logic
-benches), and an m-DAC switch on the wrong select line (LVS of the core).
+(the model's DNL, 0.99 LSB), the running charge compared one unit late (39,478 failures
+in the logic benches), and an m-DAC switch on the wrong select line (LVS of the core).
 
 | row | limit | worst (where) | range | basis | status |
 | --- | --- | --- | --- | --- | --- |
@@ -91,10 +91,10 @@ benches), and an m-DAC switch on the wrong select line (LVS of the core).
 | full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
 | self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
 | unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
-| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 290.01 ns |  | routed sequencer | met |
-| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 295.73 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.359 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.123 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 293.26 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 297.11 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.361 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.124 ns |  | routed sequencer | met |
 | routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
 | lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
 | peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |

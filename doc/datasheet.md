@@ -209,7 +209,7 @@ at most 0.5 % at trim, and the drift over temperature and supply makes up the re
 
 ## Characteristics
 
-Every row of the specification and the project, from the CI run of commit 734cfb8 (`signoff run
+Every row of the specification and the project, from the CI run of commit 205d01e (`signoff run
 signoff/junstim.toml`). "Worst" is the figure nearest its limit over every corner, sample and
 condition that the row names.
 
@@ -231,10 +231,10 @@ condition that the row names.
 | full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
 | self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
 | unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
-| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 290.01 ns |  | routed sequencer | met |
-| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 295.73 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.359 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.123 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 293.26 ns |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 297.11 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.361 ns |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.124 ns |  | routed sequencer | met |
 | routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
 | lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
 | peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
