@@ -2,7 +2,6 @@
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -250,13 +249,8 @@ def supply_level(header, name):
 
 def bench():
     """The signoff command bench: block simulations, parameters, model, agreement."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = trim.command_run()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    os.environ["PDK"] = "ihp-sg13g2"
     steps = schedule()
     walk_end = len(steps) * SEGMENT_S
     fall = walk_end + 5e-6

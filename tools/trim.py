@@ -189,14 +189,19 @@ def simulate(text, folder, name):
     return output
 
 
-def bench():
-    """The signoff command bench: trim at 27 C and 3.3 V, then measure at the run's corner."""
+def command_run():
+    """The run folder, header and netlist that signoff gives a command bench, with the kit's
+    .spiceinit in the folder so that ngspice loads the models."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     os.environ["PDK"] = "ihp-sg13g2"
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def bench():
+    """The signoff command bench: trim at 27 C and 3.3 V, then measure at the run's corner."""
+    folder, header, netlist = command_run()
 
     guess = {}
 
