@@ -1,6 +1,6 @@
 * I_ref input mirror
 
-.subckt iref_mirror iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg ib_bleed vdd vddl vss
+.subckt iref_mirror iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg ib_bleed ib_vq vdd vddl vss
 
 * Every P_ref and P_trim finger is one 0.3u x 16u unit (10 nA). The area gives 0.25 % sigma on
 * I_t / I_ref, and the iref pin sits at 0.6 to 1.0 V over the corners.
@@ -109,19 +109,24 @@ XCO ib_out vddl do vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd
 
 * reference for ib_rail, 25 P_ref units (0.25 uA), and its copy of four diode widths, always on
 XPCR nr iref vddl vddl sg13_lv_pmos w=7.5u l=16u ng=25 as=1.47p ad=1.47p ps=17.6u pd=17.6u
-XNBR nr nr sbr vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNBR nr nr sbr vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSBR sbr vddl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNG dg nr sg vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNG dg nr sg vss sg13_lv_nmos w=4u l=32u ng=4 as=1.06p ad=0.76p ps=8.1u pd=5.5u
 XSG sg vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCG ib_rail vddl dg vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * supply regulator tail and its bleed from vf, 1 uA each, always on
-XNQ dq nr sq vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNQ dq nr sq vss sg13_lv_nmos w=4u l=32u ng=4 as=1.06p ad=0.76p ps=8.1u pd=5.5u
 XSQ sq vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCQ ib_reg vddl dq vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XNL dl nr sl vss sg13_lv_nmos w=2u l=8u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNL dl nr sl vss sg13_lv_nmos w=4u l=32u ng=4 as=1.06p ad=0.76p ps=8.1u pd=5.5u
 XSL sl vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCL ib_bleed vddl dl vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* supply regulator reference stack, 1 uA, always on
+XNV dv nr sv vss sg13_lv_nmos w=4u l=32u ng=4 as=1.06p ad=0.76p ps=8.1u pd=5.5u
+XSV sv vddl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCV ib_vq vddl dv vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * wire estimates
 Cw_iref iref vss 30f

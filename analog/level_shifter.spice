@@ -2,7 +2,7 @@
 
 * VDDL logic to a 0..vgh pair. o rises about 100 ns late, so a switch that
 * turns on lags one that turns off and the two high sides never conduct together.
-.subckt level_shifter in o ob vgh vddl vss
+.subckt level_shifter in o ob vgh vbd vddl vss
 
 * input inverter, minimum LV
 XI1 inb in vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,7 +21,7 @@ XL2 xb x vgh vgh sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * o rise, short switch under a long limiter so xb does not couple into o
 XA1 o xb na vgh sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XA3 na vss vgh vgh sg13_hv_pmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA3 na vbd vgh vgh sg13_hv_pmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * o fall, fast release of the turn-on leg
 XA2 o xb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * o delay capacitor

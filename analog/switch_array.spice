@@ -3,15 +3,15 @@
 .subckt switch_array sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vgh vdd vddl vss
 
 * gate rails
-Xrails vgh vgl ib_rail vdd vss gate_rails
+Xrails vgh vgl vbd ib_rail vdd vss gate_rails
 
 * shifters from VDDL
-Xsh1 hs1 p1 q1 vgh vddl vss level_shifter
-Xsh2 hs2 p2 q2 vgh vddl vss level_shifter
-Xssd sd ps qs vgh vddl vss level_shifter
-Xsl1 ls1 o1 ob1 vgh vddl vss level_shifter
-Xsl2 ls2 o2 ob2 vgh vddl vss level_shifter
-Xsdu dump od obd vgh vddl vss level_shifter
+Xsh1 hs1 p1 q1 vgh vbd vddl vss level_shifter
+Xsh2 hs2 p2 q2 vgh vbd vddl vss level_shifter
+Xssd sd ps qs vgh vbd vddl vss level_shifter
+Xsl1 ls1 o1 ob1 vgh vbd vddl vss level_shifter
+Xsl2 ls2 o2 ob2 vgh vbd vddl vss level_shifter
+Xsdu dump od obd vgh vbd vddl vss level_shifter
 
 * high-side halves in the VDD domain
 Xfa1 ga1 ga1b p1 q1 vdd vgl vgh vss float_shifter

@@ -35,14 +35,14 @@ Rn2 n2 vddl 1k
 Rn3 n3 vddl 1k
 
 * core with the blocks around it in the sink
-Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf vdd vddl 0 iref_mirror
-Xreg vf vf vgh ib_reg vdd 0 vf_reg
+Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf ib_vq vdd vddl 0 iref_mirror
+Xreg vf vf ib_vq ib_reg vdd 0 vf_reg
 Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3 y vref ib_av vf vddl 0 core
 Xzm y y vref g ib_zm en vf vddl 0 amp_zm
 Xguard d2 sink phase ib_out vf vddl 0 out_guard
 
 * the bridge's gate rails, which load ib_rail and give the regulator its vgh
-Xrails vgh vgl ib_rail vdd 0 gate_rails
+Xrails vgh vgl vbd ib_rail vdd 0 gate_rails
 
 * far side of the guard held at 1.5 V
 Vsink sink 0 1.5

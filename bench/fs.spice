@@ -29,7 +29,7 @@ Rn3 n3 vddl 1k
 Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink
 
 * the bridge's gate rails, which load ib_rail and give the regulator its vgh
-Xrails vgh vgl ib_rail vdd 0 gate_rails
+Xrails vgh vgl vbd ib_rail vdd 0 gate_rails
 
 * sink held at 1.5 V
 Vsink sink 0 1.5

@@ -33,15 +33,15 @@ Vn2 n2 0 {vddl*(floor(ncode/4)-2*floor(ncode/8))}
 Vn3 n3 0 {vddl*(floor(ncode/8)-2*floor(ncode/16))}
 * the channel, wired as in isink, with Tian probes on vg3, on the y feedback wire and on the
 * regulator's sense wire
-Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf vdd vddl 0 iref_mirror
-Xreg vf vfs vgh ib_reg vdd 0 vf_reg
+Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf ib_vq vdd vddl 0 iref_mirror
+Xreg vf vfs ib_vq ib_reg vdd 0 vf_reg
 Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vf vddl 0 core
 Xzm yz y vref g ib_zm en vf vddl 0 amp_zm
 Xguard d2 sinkg phase ib_out vf vddl 0 out_guard
 Vamp sinkg sink 0
 * the bridge in its CATH state: switch gates held at the levels its drivers give, so the operating
 * point has no latch to resolve; HS2 and LS1 on, HS1, LS2, SD and DUMP off
-Xrails vgh vgl ib_rail vdd 0 gate_rails
+Xrails vgh vgl vbd ib_rail vdd 0 gate_rails
 Xhb sink stim ret vdd stim vgl vgl stim ret vgh 0 0 vgh vgl vdd 0 hbridge
 
 Vpa vg3m pa dc 0 ac {vac*pa_on}

@@ -81,7 +81,7 @@ def circuit(steps, phase_source):
     lines += pin_sources(steps)
     lines += [
         "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink",
-        "Xrails vgh vgl ib_rail vdd 0 gate_rails",
+        "Xrails vgh vgl vbd ib_rail vdd 0 gate_rails",
         f"Vsink sink 0 {CHARACTERISATION_SINK}",
     ]
     return lines

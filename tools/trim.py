@@ -157,7 +157,7 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None):
         lines.append(f"R{pin} {pin} vddl 1k")
     lines += [
         "Xdut iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink",
-        "Xrails vgh vgl ib_rail vdd 0 gate_rails",
+        "Xrails vgh vgl vbd ib_rail vdd 0 gate_rails",
         "Vsink sink 0 1.5",
     ]
     lines += nodeset(guess) if guess else [".nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}"]

@@ -32,10 +32,11 @@ Rn2 n_src n2 1k
 Rn3 n_src n3 1k
 
 * device under test, with Vit measuring I_t between the two cells
-Xim iref t0 t1 t2 t3 t4 en it_out av zm out rail reg bleed vdd vddl 0 iref_mirror
+Xim iref t0 t1 t2 t3 t4 en it_out av zm out rail reg bleed vq vdd vddl 0 iref_mirror
 * regulator tail and bleed, held where the regulator holds them
 Vreg reg 0 2.0
 Vbleed bleed 0 2.7
+Vvq vq 0 2.0
 Vit it_out it_in 0
 Xnd it_in n0 n1 n2 n3 y vref vdd vddl 0 ndac_array
 
