@@ -5,9 +5,8 @@
 .include $ROOT/analog/core.spice
 .include $ROOT/analog/ctrl_buffers.spice
 .include $ROOT/analog/switch_array.spice
-.include $ROOT/build/hv_save_discharge.spice
 
-* vectors the measurements use, beside every HV device net
+* vectors the measurements use
 .save v(stim) v(ret) v(dl)
 
 * pol = 1: DIS after cathodic-first (stim held at VDD), pol = 0: after anodic-first (ret held)
@@ -48,9 +47,10 @@ Rdump dump vddl 1k
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
 + vdd vddl 0 junstim
 
-* electrode, 0.5 V left on the double layer, which lifts the free electrode above VDD
+* electrode, 0.56 V left on the double layer (one full-scale phase at +4 % gain and a 0.98 MHz
+* clock), which lifts the free electrode above VDD
 Rl stim dl 10k
-Cdl dl ret 10n ic={0.5*(1-2*pol)}
+Cdl dl ret 10n ic={0.56*(1-2*pol)}
 * faradaic leak of the electrode
 Rf dl ret 10G
 
@@ -59,13 +59,12 @@ Rf dl ret 10G
 
 .control
 set num_threads=1
-set filetype=binary
 let tau_worst = 0
 let failed = 0
 foreach p 1 0
   alterparam pol=$p
   reset
-  tran 100n 750u 0 500n uic
+  tran 100n 400u 0 500n uic
   * time constant from 160 us, once SD has closed
   let vc = abs(v(ret) - v(dl))
   meas tran vstart find vc at=160u
@@ -78,11 +77,6 @@ foreach p 1 0
   let t_e = t_e - 160u
   if t_e > tau_worst
     let tau_worst = t_e
-  end
-  if $p = 1
-    write hv1.raw
-  else
-    write hv0.raw
   end
 end
 if failed < 1

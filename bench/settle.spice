@@ -29,19 +29,19 @@ Rn3 n3 vddl 1k
 * IDLE until 200 us, while the gate rails and the supply regulator settle, then the cathodic
 * sequence: ARM at 200 us, ls1 at 215.5 us, phase from 216 us to 266 us, 2 ns edges through
 * 1 kOhm; the IDLE levels follow VDDL up
-Ven en_s 0 PWL(0 0 200u 0 200.002u {vddl})
+Ven en_s 0 PWL(0 0 100u 0 100.002u {vddl})
 Ren en_s en 1k
-Vph ph_s 0 PWL(0 0 216u 0 216.002u {vddl} 266u {vddl} 266.002u 0)
+Vph ph_s 0 PWL(0 0 116u 0 116.002u {vddl} 166u {vddl} 166.002u 0)
 Rph ph_s phase 1k
-Vhs1 hs1_s 0 PWL(0 0 2u {vddl} 200.5u {vddl} 200.502u 0)
+Vhs1 hs1_s 0 PWL(0 0 2u {vddl} 100.5u {vddl} 100.502u 0)
 Rhs1 hs1_s hs1 1k
 Rhs2 hs2 vddl 1k
-Vls1 ls1_s 0 PWL(0 0 215.5u 0 215.502u {vddl} 266.5u {vddl} 266.502u 0)
+Vls1 ls1_s 0 PWL(0 0 115.5u 0 115.502u {vddl} 166.5u {vddl} 166.502u 0)
 Rls1 ls1_s ls1 1k
 Rls2 ls2 0 1k
-Vsd sd_s 0 PWL(0 0 2u {vddl} 200.5u {vddl} 200.502u 0)
+Vsd sd_s 0 PWL(0 0 2u {vddl} 100.5u {vddl} 100.502u 0)
 Rsd sd_s sd 1k
-Vdump dump_s 0 PWL(0 0 2u {vddl} 215.5u {vddl} 215.502u 0 266.5u 0 266.502u {vddl})
+Vdump dump_s 0 PWL(0 0 2u {vddl} 115.5u {vddl} 115.502u 0 166.5u 0 166.502u {vddl})
 Rdump dump_s dump 1k
 
 Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink
@@ -58,11 +58,11 @@ Rf dl stim 10G
 .control
 set num_threads=1
 save i(vel) v(sink)
-tran 20n 266u 0 50n uic
+tran 20n 166u 0 50n uic
 let iel = i(vel)
-meas tran imean avg iel from=261u to=266u
-meas tran imax max iel from=218u to=266u
-meas tran imin min iel from=218u to=266u
+meas tran imean avg iel from=161u to=166u
+meas tran imax max iel from=118u to=166u
+meas tran imin min iel from=118u to=166u
 if imean > 1e-6
   let dev_hi = imax - imean
   let dev_lo = imean - imin
@@ -71,8 +71,22 @@ if imean > 1e-6
     let dev_pct = 100*dev_lo/imean
   end
   let i_ua = imean*1e6
+
+  * Time from the phase edge until the current stays within 1 % of its settled value, which
+  * must come before the 2 us at which the hold window starts
+  let band_hi = imean*1.01
+  let band_lo = imean*0.99
+  let t_out_hi = 116u
+  let t_out_lo = 116u
+  meas tran t_out_hi when iel=band_hi cross=last from=116u to=166u
+  meas tran t_out_lo when iel=band_lo cross=last from=116u to=166u
+  let t_band_us = (t_out_lo - 116u)*1e6
+  if t_out_hi > t_out_lo
+    let t_band_us = (t_out_hi - 116u)*1e6
+  end
   print dev_pct
   print i_ua
+  print t_band_us
 end
 .endc
 .end

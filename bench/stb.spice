@@ -3,7 +3,6 @@
 .include $ROOT/analog/core.spice
 
 .param mcode=7 ncode=15 rload=10000 dlpath=1
-.param vac=1 iac=0 pa_on=1 pz_on=0 pv_on=0
 * double-layer voltage at the end of a 50 us phase on 10 nF
 .param vdl={mcode*ncode*5m}
 
@@ -44,14 +43,14 @@ Vamp sinkg sink 0
 Xrails vgh vgl vbd ib_rail vdd 0 gate_rails
 Xhb sink stim ret vdd stim vgl vgl stim ret vgh 0 0 vgh vgl vdd 0 hbridge
 
-Vpa vg3m pa dc 0 ac {vac*pa_on}
-Ipa 0 pa dc 0 ac {iac*pa_on}
+Vpa vg3m pa dc 0 ac 0
+Ipa 0 pa dc 0 ac 0
 Rpa pa vg3 1m
-Vpz yz pz dc 0 ac {vac*pz_on}
-Ipz 0 pz dc 0 ac {iac*pz_on}
+Vpz yz pz dc 0 ac 0
+Ipz 0 pz dc 0 ac 0
 Rpz pz y 1m
-Vpv vfs pv dc 0 ac {vac*pv_on}
-Ipv 0 pv dc 0 ac {iac*pv_on}
+Vpv vfs pv dc 0 ac 0
+Ipv 0 pv dc 0 ac 0
 Rpv pv vf 1m
 
 * electrode; 1 H and a source give the double layer its voltage at DC only
@@ -93,27 +92,15 @@ end
 print op_ok
 
 if op_ok > 0
+  * Drive each probe in turn by its AC magnitudes alone. Without a reset every analysis starts its
+  * operating point from the one above, which Newton reaches in a few steps.
   foreach loop pa pz pv
-    alterparam pa_on=0
-    alterparam pz_on=0
-    alterparam pv_on=0
-    if $loop eq 'pa'
-      alterparam pa_on=1
-    end
-    if $loop eq 'pz'
-      alterparam pz_on=1
-    end
-    if $loop eq 'pv'
-      alterparam pv_on=1
-    end
-    alterparam vac=1
-    alterparam iac=0
-    reset
+    alter v$loop acmag=1
     ac dec 20 10 1g
-    alterparam vac=0
-    alterparam iac=1
-    reset
+    alter v$loop acmag=0
+    alter i$loop acmag=1
     ac dec 20 10 1g
+    alter i$loop acmag=0
   end
 
   * Tian's double injection: voltage run then current run for each probe

@@ -330,3 +330,63 @@ with VDD falling fast; and releasing reset before or after VDD settles.
      - The datasheet requires VDDL and the reference whenever VDD is up, and VDD off first.
      - Not simulated.
 
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that ended both configurations in SIGNOFF PASS was read as netlists, layout script and
+waveforms, and its CI was run on a clean clone. Three reviewers read the analog blocks, the logic
+and model, and the layout. The cases below are repairs of that channel. Each repair has the
+shortest run that shows the fault and the repair in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Slow devices at 85 C and VDD 3.6 V, channel idle: vgh 3.02 V and vf 3.13 V, because the
+       single long diode of the vgh shunt rose 0.3 V from 0 to 85 C; the start-up bench read
+       3.128 V on the Z_m follower's supply switch. No corner paired slow devices with 3.6 V.
+     - serious
+     - vgh comes from an NMOS diode under a PMOS diode and V_stack from two PMOS diodes, each near
+       its zero-TC point at 1 uA: vgh 2.44 to 2.75 V and vf 2.52 to 2.86 V over every process
+       corner, 0 and 85 C and both ends of both supplies.
+     - ``stress_hv_vmax`` at tt, slow and fast, ``stress_hv_vmax_slow_hot`` and
+       ``stress_hv_vmax_fast_cold``; bench ``rails`` over the 24 conditions.
+   * - 30
+     - No HV row ran with mismatch, and the rails came from about 1 uA through small mirrors: 22 to
+       25 mV sigma on vgh, vf and V_stack (bench ``rails``, 10 samples, slow, 85 C, 3.6 V).
+     - serious
+     - The rail bias mirrors are long and four to eight times larger: 7 to 10 mV sigma.
+     - ``stress_hv_vmax_slow_hot`` and ``stress_hv_vmax_fast_cold``, 5 samples each.
+   * - 31
+     - Every HV budget leaned on a 0.525 V double layer, but a die at the +4 % limit of the
+       full-scale row leaves 0.546 V, and 0.557 V with the slowest legal clock.
+     - serious
+     - Every HV pair is budgeted for 0.557 V: V_stack + 0.557 V is at most 2.86 V.
+     - ``stress`` (trim code 20, 0.98 MHz, 0.558 V on its double layer), ``discharge`` with
+       0.56 V left, ``stress_v_peak``.
+   * - 32
+     - Both high sides conducted together at the swap: the incoming side's turn-on delay came from
+       a limiter whose current followed its own V_GS, 25 ns at fast and 0 C against a 55 to 85 ns
+       turn-off, about 3 to 6 pC at 1 kOhm (bench ``swap``). The off-leak window started 2 us after
+       the swap and never saw it.
+     - serious
+     - The limiter is biased from I_ref through vbd, so the incoming side turns on 100 to 150 ns
+       after the command and 45 to 80 ns after the outgoing side is off. The off-leak window starts
+       at the swap.
+     - ``swap_gap`` at every corner, 0 and 85 C, 3.0 and 3.6 V; ``excursion_off_leak`` and
+       ``excursion_swap_charge``.
+   * - 33
+     - The net charge had grown to 1.7 to 2.1 pC at full scale. The phases' settled currents
+       differed by 26 nA: vf followed vgh, whose dips at every low-side turn-on recovered over tens of
+       microseconds, and the current moved 0.2 % with vf within a phase.
+     - serious
+     - The supply regulator refers to vq, a copy of the vgh shunt that carries no switching load:
+       0.15 pC at tt.
+     - ``net_charge``, ``net_charge_stretch``, ``excursion_net_charge``.

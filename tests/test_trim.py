@@ -107,6 +107,19 @@ def test_nodeset_lines_cover_every_node():
     assert sum(line.count("=") for line in lines) == 8
 
 
+def test_settling_deck_starts_from_the_guess():
+    guess = {"vgh": 2.6, "xdut.vf": 2.7}
+    text = trim.deck(16, "header.spice", "cells.spice", 0, 3.6, 1.08, guess, settle=True)
+    assert ".ic v(vgh)=2.6 v(xdut.vf)=2.7" in text
+    assert ".nodeset" not in text and "uic" in text and "optran" not in text
+    assert "from=1.8e-05 to=2e-05" in text
+
+
+def test_settling_deck_needs_a_guess():
+    with pytest.raises(trim.MeasurementError):
+        trim.deck(16, "header.spice", "cells.spice", 0, 3.6, 1.08, settle=True)
+
+
 HEADER = """* fast temp=85 vdd=3.6 vddl=1.32 sample 1
 .lib models/cornerMOSlv.lib mos_ff_mismatch
 .option seed=1 method=gear reltol=1e-4

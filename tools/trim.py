@@ -80,10 +80,15 @@ def node_voltages(text, skip=("isink",)):
     return nodes
 
 
-def nodeset(guess):
+def nodeset(guess, card=".nodeset"):
     """.nodeset lines that start the next operating point from an earlier one."""
     items = [f"v({name})={value:.6g}" for name, value in sorted(guess.items())]
-    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+    return [f"{card} " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def initial_conditions(guess):
+    """.ic lines that start a transient from an earlier operating point."""
+    return nodeset(guess, ".ic")
 
 
 def die_key(header_text, *sources):
@@ -125,11 +130,18 @@ def shared_search(folder, key, search):
         return code, nodes, False
 
 
-def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None):
-    """A DC deck of the current sink at full scale with the sink held at 1.5 V.
+SETTLE_S = 20e-6
+AVERAGE_S = 2e-6
 
-    guess holds the node voltages of an earlier run; Newton then starts near the answer, which
-    saves the transient operating point that the gate rails otherwise need.
+
+def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None, settle=False):
+    """A deck of the current sink at full scale with the sink held at 1.5 V.
+
+    guess holds the node voltages of an earlier run. Without settle it is a DC deck whose Newton
+    starts near the answer. With settle the guess is the initial state of a short transient at
+    the deck's own conditions, and the current is the mean of its last 2 us: from 27 C and 3.3 V,
+    Newton alone failed at 0 C and 3.6 V and fell back on a transient operating point from zero,
+    about ten times longer.
     """
     lines = [
         "* full-scale current at one trim code",
@@ -160,19 +172,24 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None):
         "Xrails vgh vgl vbd ib_rail vdd 0 gate_rails",
         "Vsink sink 0 1.5",
     ]
-    lines += nodeset(guess) if guess else [".nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}"]
-    lines += [
-        ".options method=gear reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1u 400u 0",
-        "op",
-        "let isink = -i(vsink)",
-        "print isink",
-        "print all",
-        ".endc",
-        ".end",
-    ]
+    if settle:
+        if not guess:
+            raise MeasurementError("a settling run needs the node voltages of an earlier run")
+        lines += initial_conditions(guess)
+    else:
+        lines += nodeset(guess) if guess else [".nodeset v(vgh)=2.7 v(xdut.vf)=2.7 v(vgl)={vdd-2.2}"]
+    lines += [".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
+    if settle:
+        lines += [
+            f"tran 10n {SETTLE_S:.6g} 0 200n uic",
+            f"meas tran isink_mean avg i(vsink) from={SETTLE_S - AVERAGE_S:.6g} to={SETTLE_S:.6g}",
+            "let isink = -isink_mean",
+            "print isink",
+        ]
+    else:
+        # the gate rails settle within about 75 us from zero, which bounds a transient fallback
+        lines += ["optran 1 1 1 1u 100u 0", "op", "let isink = -i(vsink)", "print isink", "print all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -223,8 +240,8 @@ def bench():
     code, guess, reused = shared_search(folder.parent / "codes", key, search)
     if reused:
         print(f"trim code {code:2d}: found by this die's search at 27 C and 3.3 V in another run")
-    final = read_figure(simulate(deck(code, header, netlist, guess=guess), folder, "corner"),
-                        "isink")
+    final = read_figure(simulate(deck(code, header, netlist, guess=guess, settle=True), folder,
+                                 "corner"), "isink")
     print(f"code = {code}")
     print(f"fs_err_pct = {error_pct(final):.4f}")
 

@@ -1,9 +1,8 @@
 * H-bridge block bench: one cathodic-first pulse into 10 kOhm and 1 kOhm
 
 .include $ROOT/analog/switch_array.spice
-.include $ROOT/build/hv_save_bridge.spice
 
-* vectors the measurements use, beside every HV device net
+* vectors the measurements use
 .save v(hs1) v(hs2) v(ls1) v(ls2) v(sd) v(dump) v(hs2_c) v(dl_a) v(dl_b) i(vdd_a) i(vret_c)
 .save v(xa.xsh1.inb) v(xa.xsh2.inb) v(xa.xssd.inb) v(xa.xsl1.inb) v(xa.xsl2.inb) v(xa.xsdu.inb)
 .save v(xb.xsh1.inb) v(xb.xsh2.inb) v(xb.xssd.inb) v(xb.xsl1.inb) v(xb.xsl2.inb) v(xb.xsdu.inb)
@@ -66,12 +65,9 @@ Vret_c ret_c 0 PWL(0 {vdd} 65u {vdd} 70u {vdd+0.525})
 
 .control
 set num_threads=1
-set filetype=binary
 
-* Keep nothing from the first 60 us, while the rails settle, so that the HV
-* check in hv.raw sees only the pulse and the IDLE states around it.
+* keep nothing from the first 60 us, while the rails settle
 tran 10n 230u 60u 20n
-write hv.raw
 
 * terminal pairs of the shifters' LV devices, the input inverter and the pull-downs
 define pair(a, b) vecmax(abs(a - b))

@@ -1,9 +1,8 @@
 * H-bridge block bench: passive discharge held in DIS, both polarities
 
 .include $ROOT/analog/switch_array.spice
-.include $ROOT/build/hv_save_bridge_dis.spice
 
-* vectors the measurements use, beside every HV device net
+* vectors the measurements use
 .save v(dl_a) v(dl_b)
 
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 itl1=1000
@@ -22,29 +21,26 @@ Ibr_b ibr_b 0 1u
 Rbr_b ibr_b 0 100meg
 
 * Each double layer is an uncharged 10 nF in series with a source that steps
-* to 0.5 V at 60 us, after the rails have settled. From then on this is a
-* 10 nF charged to 0.5 V in the sense that lifts the free electrode.
+* to 0.56 V at 60 us, after the rails have settled. From then on this is a
+* 10 nF charged to 0.56 V in the sense that lifts the free electrode.
 
 * copy a: DIS after a cathodic-first pulse (HS1 and SD on), ret lifted
 Xa sink_a stim_a ret_a vddl 0 0 0 vddl vddl ibr_a vgh_a vdd_a vddl 0 switch_array
 Rel_a stim_a dl_a 10k
 Cdl_a dl_a q_a 10n
-Vdl_a q_a ret_a PWL(0 0 60u 0 60.002u -0.5)
+Vdl_a q_a ret_a PWL(0 0 60u 0 60.002u -0.56)
 
 * copy b: DIS after an anodic-first pulse (HS2 and SD on), stim lifted
 Xb sink_b stim_b ret_b 0 vddl 0 0 vddl vddl ibr_b vgh_b vdd_b vddl 0 switch_array
 Rel_b stim_b dl_b 10k
 Cdl_b dl_b q_b 10n
-Vdl_b q_b ret_b PWL(0 0 60u 0 60.002u 0.5)
+Vdl_b q_b ret_b PWL(0 0 60u 0 60.002u 0.56)
 
 .control
 set num_threads=1
-set filetype=binary
 
-* Keep nothing from the first 55 us, while the rails settle, so that the HV
-* check in hv.raw starts shortly before the double layers are charged.
+* keep nothing from the first 55 us, while the rails settle
 tran 50n 360u 55u 200n
-write hv.raw
 
 * time for each double layer to fall to 1/e of its start
 let vca = v(ret_a) - v(dl_a)
