@@ -25,7 +25,7 @@ layout:
 	rm -f build/layout/core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  ../../layout/core.tcl > magic.log 2>&1 < /dev/null
-	grep "^drawing\|^writing" build/layout/magic.log
+	grep "^drawing\|^writing\|^centroid\|^return\|DAC:" build/layout/magic.log
 	! grep -i "^error" build/layout/magic.log
 	test -s build/layout/core.gds
 

@@ -1,8 +1,8 @@
 * Current-copy core
 
-.subckt core it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vdd vddl vss
+.subckt core it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vdd vddl vss vss_m1 vss_m2
 Xndac it n0 n1 n2 n3 y vref vdd vddl vss ndac_array
-Xmdac g x d2 ms0 ms1 ms2 vddl vss mdac_array
+Xmdac g x d2 ms0 ms1 ms2 vddl vss vss_m1 vss_m2 mdac_array
 Xav x d2 vg3 ib_av vdd vss amp_av
 
 * regulating device M3, 15 uA at full scale; its gate vg3m is tied to vg3 one level up

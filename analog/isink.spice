@@ -3,7 +3,7 @@
 .subckt isink iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl vss
 Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf vdd vddl vss iref_mirror
 Xreg vf vf vgh ib_reg vdd vss vf_reg
-Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3 y vref ib_av vf vddl vss core
+Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3 y vref ib_av vf vddl vss vss vss core
 Xzm y y vref g ib_zm en vf vddl vss amp_zm
 Xguard d2 sink phase ib_out vf vddl vss out_guard
 

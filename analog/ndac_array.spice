@@ -52,8 +52,9 @@ XS14 s14 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XN15 c3 it s15 vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS15 s15 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* dummy ring as drawn: a row of ten above and below the array and one at each row end
-XND vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=24
+* dummies as drawn: a row of nine above and below the array, one at each end of the three unit
+* rows and the four corners of the pattern
+XND vss vss vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=28
 
 * The units' current rises 1.2 % per 100 mV of V_DS, so their drains must sit at V(it) for every
 * code. Each bit has its own cascode, 2u x 1u per unit, and all four run at one current density

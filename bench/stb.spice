@@ -35,7 +35,7 @@ Vn3 n3 0 {vddl*(floor(ncode/8)-2*floor(ncode/16))}
 * regulator's sense wire
 Xiref iref t0 t1 t2 t3 t4 en it ib_av ib_zm ib_out ib_rail ib_reg vf vdd vddl 0 iref_mirror
 Xreg vf vfs vgh ib_reg vdd 0 vf_reg
-Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vf vddl 0 core
+Xcore it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av vf vddl 0 0 0 core
 Xzm yz y vref g ib_zm en vf vddl 0 amp_zm
 Xguard d2 sinkg phase ib_out vf vddl 0 out_guard
 Vamp sinkg sink 0

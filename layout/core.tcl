@@ -1,20 +1,19 @@
 # Current-copy core layout
 
-# Unit arrays, two rows each, as bit numbers with R for N_ref, M for M1 and E for a dummy. A ring
-# of dummies is added around each pattern.
-set ndac_w 2
-set ndac_l 20
-set ndac_pattern {{3 2 3 R 0 1 3 2 3} {3 2 3 1 E R 3 2 3}}
-set ndac_switch_type sg13_lv_nmos
-set ndac_switch_w 0.5
-set ndac_switch_l 0.13
+# Unit arrays as bit numbers with R for N_ref, M for M1 and E for a dummy, one list per row. A
+# ring of dummies is added around each pattern. The m-DAC units are drawn as two halves of eight
+# fingers and the n-DAC in three rows, so M1, N_ref and every bit are centred on their array.
 set mdac_w 5
 set mdac_l 2
-set mdac_nf 16
-set mdac_pattern {{2 1 M 2} {2 0 1 2}}
+set mdac_nf 8
+set mdac_pattern {{2 2 1 M 0 1 2 2} {2 2 1 0 M 1 2 2}}
 set mdac_switch_w 1
 set mdac_switch_l 0.13
-set mdac_switch_nf 2
+set ndac_w 2
+set ndac_l 20
+set ndac_pattern {{E 3 2 1 2 3 E} {3 3 R 0 R 3 3} {E 3 2 1 2 3 E}}
+set ndac_switch_w 0.5
+set ndac_switch_l 0.13
 
 # fold mirror units, D for P_d and O for P_o
 set fold_w 8
@@ -28,7 +27,25 @@ set cascode_l 1
 # source and n-well of every HV PMOS
 set hv_supply vdd
 
-set ports [list it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av $hv_supply vddl vss]
+set ports [list it n0 n1 n2 n3 ms0 ms1 ms2 g x d2 vg3 vg3m y vref ib_av $hv_supply vddl vss vss_m1 vss_m2]
+
+# kit PCell geometry (ruleset of ihp-sg13g2.tcl)
+set strip_gap 0.38      ;# twice gate_to_diffcont
+set strip_edge 0.15     ;# half contact_size plus diff_surround
+set gate_contact 0.22   ;# gate_to_polycont, from the channel edge
+
+# routing pitches and spaces
+set track_pitch 0.7     ;# m3 tracks 0.3 wide with 0.4 via pads
+set gate_clear 0.9      ;# gate track to the next track, past the PCell's gate via pads
+set gate_stub 0.7       ;# switch gate contact to its via landing
+set wide_space 0.3      ;# M1.e 0.22 and M2.e 0.24 beside wide metal
+set array_margin 1.0    ;# a return's join to the first column
+set tie_inset 0.5       ;# substrate tie and rail ends inside the array's span
+set edge_margin 0.4     ;# outermost track pad to the cell edge
+
+# kit sheet resistance in ohm per square, typical and worst (ihp-sg13g2-extract.tech)
+set sheet(m1) {0.110 0.135}
+set sheet(m2) {0.088 0.103}
 
 # drawing helpers, in um on the 5 nm grid
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -120,7 +137,7 @@ proc range {first last {step 1}} {
     return $list
 }
 
-proc width {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
+proc width {l nf} { global strip_gap strip_edge; return [expr {$nf * ($l + $strip_gap) + 2 * $strip_edge}] }
 
 # trunks: one m4 line per net at the left edge, joining the tracks of every channel
 set trunk_nets [list vss vddl $hv_supply ms0 ms1 ms2 g x d2 vg3m y vg3 vref ib_av it n0 n1 n2 n3 c0 c1 c2 c3 vcg pk w wb]
@@ -211,153 +228,387 @@ proc place_row {y x entries} {
 proc left {name} { global dev; return [expr {[sx $name 0] - 0.15}] }
 proc right {name} { return [expr {[sx $name [nf $name]] + 0.15}] }
 
+# Metal1 and Metal2 stacked over a rectangle, with a via1 array between them
+proc stacked {x1 y1 x2 y2} {
+    set inset 0.1
+    rect m2 $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect via1 [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+}
+
+# Switch gate: metal 1 from the contact to a via landing toward the array, an m3 jog and an m4 drop
+# to the select track. The metal 1 starts past the contact centre to keep clear of the strips.
+proc switch_gate {name inward jog track_y} {
+    global gate_stub
+    set x [gx $name 0]
+    set land [expr {[gy $name] + $inward * $gate_stub}]
+    vwire m1 $x [expr {[gy $name] + $inward * 0.15}] $land
+    v1 $x $land
+    v2 $x $land
+    hwire m3 $land $x [expr {$x + $jog}]
+    v3 [expr {$x + $jog}] $land
+    drop [expr {$x + $jog}] $land $track_y
+}
+
+# channel centre of a placed device
+proc centre_of {name} {
+    global dev
+    lassign $dev($name) x0 pitch y g nf
+    return [list [expr {$x0 + $nf * $pitch / 2.0}] $y]
+}
+
+# centroid of each matched group against the centre of every slot of its array's pattern
+proc report_centroids {array groups labels slots} {
+    set xc 0.0
+    set yc 0.0
+    foreach name $slots {
+        lassign [centre_of $name] x y
+        set xc [expr {$xc + $x / [llength $slots]}]
+        set yc [expr {$yc + $y / [llength $slots]}]
+    }
+    foreach group [dict keys $labels] {
+        set names [dict get $groups $group]
+        set dx 0.0
+        set dy 0.0
+        foreach name $names {
+            lassign [centre_of $name] x y
+            set dx [expr {$dx + ($x - $xc) / [llength $names]}]
+            set dy [expr {$dy + ($y - $yc) / [llength $names]}]
+        }
+        puts [format "centroid of %s %s, %d devices: %.3f um, %.3f um from the array centre" $array \
+            [dict get $labels $group] [llength $names] [expr {round($dx * 1000) / 1000.0}] [expr {round($dy * 1000) / 1000.0}]]
+    }
+}
+
+# sheet resistance of stacked layers, corner 0 typical and 1 worst
+proc sheet_of {layers corner} {
+    global sheet
+    set conductance 0.0
+    foreach layer $layers { set conductance [expr {$conductance + 1.0 / [lindex $sheet($layer) $corner]}] }
+    return [expr {1.0 / $conductance}]
+}
+proc ohms {layers length width corner} {
+    return [expr {[sheet_of $layers $corner] * abs($length) / $width}]
+}
+
+# Mean potential of the loads per ampere of their total, each load drawing the same current, from a
+# nodal solve of the wires {node node ohms} with node pin at zero
+proc mean_return {wires loads} {
+    set nodes {}
+    foreach wire $wires {
+        foreach node [lrange $wire 0 1] {
+            if {$node ne "pin" && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
+        }
+    }
+    set n [llength $nodes]
+    for {set i 0} {$i < $n} {incr i} {
+        set b($i) 0.0
+        for {set j 0} {$j < $n} {incr j} { set a($i,$j) 0.0 }
+    }
+    foreach wire $wires {
+        lassign $wire p q resistance
+        set i [lsearch -exact $nodes $p]
+        set j [lsearch -exact $nodes $q]
+        set g [expr {1.0 / $resistance}]
+        if {$i >= 0} { set a($i,$i) [expr {$a($i,$i) + $g}] }
+        if {$j >= 0} { set a($j,$j) [expr {$a($j,$j) + $g}] }
+        if {$i >= 0 && $j >= 0} {
+            set a($i,$j) [expr {$a($i,$j) - $g}]
+            set a($j,$i) [expr {$a($j,$i) - $g}]
+        }
+    }
+    foreach load $loads {
+        set i [lsearch -exact $nodes $load]
+        if {$i < 0} { error "load $load is on no wire" }
+        set b($i) [expr {$b($i) + 1.0 / [llength $loads]}]
+    }
+
+    # eliminate, then substitute back
+    for {set k 0} {$k < $n} {incr k} {
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {$a($i,$k) == 0.0} { continue }
+            set f [expr {$a($i,$k) / $a($k,$k)}]
+            for {set j $k} {$j < $n} {incr j} { set a($i,$j) [expr {$a($i,$j) - $f * $a($k,$j)}] }
+            set b($i) [expr {$b($i) - $f * $b($k)}]
+        }
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum $b($i)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - $a($i,$j) * $v($j)}] }
+        set v($i) [expr {$sum / $a($i,$i)}]
+    }
+    set total 0.0
+    foreach load $loads { set total [expr {$total + $v([lsearch -exact $nodes $load])}] }
+    return [expr {$total / [llength $loads]}]
+}
+
 load core
 box 0um 0um 0um 0um
 set tiny {viasrc 0 viadrn 0 viagate 0 botc 0}
 
-# draw the m-DAC array: M1 and the M2 units in common centroid inside a ring of dummies
+# draw the m-DAC array: halves of M1 and the M2 units in common centroid inside a ring of dummies
 puts "drawing the m-DAC array"
-set unit_width [width $mdac_l $mdac_nf]
-set unit_height [expr {$mdac_w + 0.74}]
-set mdac_pitch [snap [expr {$unit_width + 1.5}]]
+set mdac_gap 1.5                                  ;# column gap: the centre tie with M2.e either side
+set mdac_tap [expr {$mdac_w / 2.0 - 0.9}]         ;# drain and source via rows, clear of the gate tracks
+set mpad [expr {$mdac_w / 2.0 + $gate_contact}]
+set mrow_pitch [expr {2 * $mpad + $gate_clear + 2 * $track_pitch}]
+set switch_half [expr {($mdac_switch_l + $strip_gap) / 2.0}]
+set switch_space 1.0                              ;# switch centre to its strap: half the diffusion and M1.e
+set strap_w 4.0
+set line_w 2.0
+set stub_w 1.0
+set centre_tie_w 0.8
+set end_tie_w 2.0
+set line_gap 0.5                                  ;# M1 line to the first select track
+set edge_reach 1.0                                ;# edge dummy's vss jog past its outer strip
+set mgate_jog 1.2                                 ;# switch gate drop, past its source strip
+
 set mdac_cols [expr {[llength [lindex $mdac_pattern 0]] + 2}]
-set mdac_right [expr {$mdac_cols * $mdac_pitch}]
+set mdac_pitch [snap [expr {[width $mdac_l $mdac_nf] + $mdac_gap}]]
+set strap_x [expr {$line_w + $wide_space}]
+set mdac_x0 [expr {$strap_x + $strap_w + $array_margin}]
+set mdac_right [expr {$mdac_x0 + $mdac_cols * $mdac_pitch}]
+set end_tie_x [expr {$mdac_right + $tie_inset}]
+set centre_tie_x [expr {$mdac_x0 + $mdac_cols / 2 * $mdac_pitch}]
 set mdac_args [list w $mdac_w l $mdac_l nf $mdac_nf]
-set switch_args [list w $mdac_switch_w l $mdac_switch_l nf $mdac_switch_nf conn_gates 1 viasrc 0 viadrn 0 viagate 0]
-set pad_y [expr {$mdac_w / 2.0 + 0.22}]
-set last_strip $mdac_nf
-set drain_strips [range 0 $last_strip 2]
-set source_strips [range 1 $last_strip 2]
+set switch_args [list w $mdac_switch_w l $mdac_switch_l viasrc 0 viadrn 0 viagate 0]
+set drain_strips [range 0 $mdac_nf 2]
+set source_strips [range 1 $mdac_nf 2]
 set finger_list [range 0 [expr {$mdac_nf - 1}]]
-set switch_strip [expr {($mdac_nf / 2) - 1}]
+set switch_strip [expr {$mdac_nf / 2 - 1}]
+proc mcol_x {col} { global mdac_pitch mdac_x0; return [snap [expr {$mdac_x0 + ($col + 0.5) * $mdac_pitch}]] }
 
-proc mcol_x {col} { global mdac_pitch; return [snap [expr {($col + 0.5) * $mdac_pitch}]] }
-
-# stack the rows: select tracks, rail, switches, dummies, units, channel, units, dummies, switches, rail, select tracks
-set mtrack_nets {ms0 ms1 ms2 vddl}
-set mrail0 3.2
-set mswitch0 [expr {$mrail0 + 1.6}]
-set mdummy0 [expr {$mswitch0 + 2.6 + $pad_y + 0.4}]
-set mrow0 [snap [expr {$mdummy0 + $unit_height + 0.6}]]
-set mrow1 [snap [expr {$mrow0 + 2 * $pad_y + 2.3}]]
-set mdummy1 [snap [expr {$mrow1 + $unit_height + 0.6}]]
-set mswitch1 [snap [expr {$mdummy1 + 2.6 + $pad_y + 0.4}]]
-set mrail1 [expr {$mswitch1 + 1.6}]
-set mchannel_x [expr {$mrow0 + $pad_y + 0.9}]
-set mchannel_d2 [expr {$mrow0 + $pad_y + 1.6}]
-foreach net $mtrack_nets index {0 1 2 3} {
-    set mtrack0($net) [expr {$mrail0 - 0.9 - $index * 0.7}]
-    set mtrack1($net) [expr {$mrail1 + 0.9 + $index * 0.7}]
+# outward from a dummy row: its gate track, substrate ties, switch gate landing, switch, M2 strap,
+# M1 line and the select tracks
+set select_nets {ms0 ms1 ms2 vddl}
+set d_sub [expr {$mpad + $gate_clear}]
+set d_switch [expr {$d_sub + $track_pitch + $gate_stub + $mdac_switch_w / 2.0 + $gate_contact}]
+set d_strap [expr {$d_switch + $switch_space}]
+set d_line [expr {$d_strap + $strap_w + $wide_space}]
+set d_track [expr {$d_line + $line_w + $line_gap}]
+set mrow0 [snap [expr {$edge_margin + ([llength $select_nets] - 1) * $track_pitch + $d_track + $mrow_pitch}]]
+set mrow_y [list $mrow0 [expr {$mrow0 + $mrow_pitch}]]
+set mdummy_y [list [expr {$mrow0 - $mrow_pitch}] [expr {$mrow0 + 2 * $mrow_pitch}]]
+set mchannel(x) [expr {$mrow0 + $mpad + $gate_clear}]
+set mchannel(d2) [expr {$mchannel(x) + $track_pitch}]
+set mreach(x) 0
+set mreach(d2) $mdac_right
+foreach net $select_nets index [range 0 [expr {[llength $select_nets] - 1}]] {
+    set mtrack(0,$net) [expr {[lindex $mdummy_y 0] - $d_track - $index * $track_pitch}]
+    set mtrack(1,$net) [expr {[lindex $mdummy_y 1] + $d_track + $index * $track_pitch}]
 }
 
-# draw the dummy rows, every terminal on vss
-foreach y [list $mdummy0 $mdummy1] side {-1 1} row {b t} {
+# draw the dummy rows, every terminal on vss, gate contacts outward
+set mdummies 0
+foreach y $mdummy_y out {-1 1} row {b t} {
     for {set col 0} {$col < $mdac_cols} {incr col} {
         set name md_$row$col
         device $name sg13_hv_nmos [mcol_x $col] $y {*}$mdac_args
-        strips $name $y [range 0 $last_strip]
-        gates $name $side $finger_list
+        strips $name $y [range 0 $mdac_nf]
+        gates $name $out $finger_list
+        incr mdummies
     }
     track vss $y 0 [expr {$mdac_right + 1}]
-    track vss [gy md_${row}0 $side] 0 [gx md_${row}[expr {$mdac_cols - 1}] [expr {$mdac_nf - 1}]]
+    track vss [gy md_${row}0 $out] 0 [gx md_${row}[expr {$mdac_cols - 1}] [expr {$mdac_nf - 1}]]
+
+    # substrate ties between the dummies and the switches
+    set tie_y [expr {$y + $out * $d_sub}]
+    set tie_x [expr {$mdac_x0 + $tie_inset}]
+    hrail sub $tie_y $tie_x [expr {$mdac_right - $tie_inset}]
+    pad m1 $tie_x $tie_y
+    v1 $tie_x $tie_y
+    v2 $tie_x $tie_y
+    track vss $tie_y 0 $tie_x
 }
 
-# draw the unit rows
-set mrow_y [list $mrow0 $mrow1]
-foreach pattern $mdac_pattern row {0 1} {
-    set y [lindex $mrow_y $row]
-    set side [expr {$row == 0 ? 1 : -1}]
-    set drain_y [expr {$y + $side * 1.6}]
-    set source_y [expr {$y - $side * 1.6}]
+# draw the unit rows, gate contacts and drains toward the channel; side 1 has the channel above
+set mgroups {}
+set mslots {}
+foreach pattern $mdac_pattern row {0 1} side {1 -1} y $mrow_y dummy_y $mdummy_y {
+    set out [expr {-$side}]
+    set drain_y [expr {$y + $side * $mdac_tap}]
+    set source_y [expr {$y - $side * $mdac_tap}]
+    # the two rows drop their drains from different strips, as one column's units reach different tracks
     set drain_drop [expr {$row == 0 ? $mdac_nf / 2 : $mdac_nf / 2 + 2}]
+    set switch_y [expr {$dummy_y + $out * $d_switch}]
+    set strap_edge [expr {$dummy_y + $out * $d_strap}]
+    set m1_stub($row) {}
+    set m2_tap($row) {}
     set col 0
     foreach bit [concat E $pattern E] {
         set name mu_$row$col
         set x [mcol_x $col]
         if {$bit eq "E"} {
-            device $name sg13_hv_nmos $x $y {*}$mdac_args
             # Edge dummies carry the drain of the schematic's XMD1 (x) and XMD2 (d2).
+            device $name sg13_hv_nmos $x $y {*}$mdac_args
+            incr mdummies
             set edge_drain [expr {$row == 0 ? ($col == 0 ? "x" : "vss") : ($col == 0 ? "vss" : "d2")}]
-            gates $name [expr {-$side}] $finger_list
+            gates $name $out $finger_list
             if {$edge_drain eq "vss"} {
-                strips $name $source_y [range 0 $last_strip]
+                strips $name $source_y [range 0 $mdac_nf]
             } else {
                 strips $name $source_y $source_strips
                 strips $name $drain_y $drain_strips
-                set net_y [expr {$edge_drain eq "x" ? $mchannel_x : $mchannel_d2}]
                 v3 [sx $name $drain_drop] $drain_y
-                drop [sx $name $drain_drop] $drain_y $net_y
+                drop [sx $name $drain_drop] $drain_y $mchannel($edge_drain)
+                set mreach($edge_drain) [expr {max($mreach($edge_drain), [sx $name $drain_drop])}]
             }
-            set edge_x [expr {$col == 0 ? [sx $name 0] - 1.0 : [sx $name $last_strip] + 1.0}]
-            vwire m3 $edge_x $source_y [gy $name [expr {-$side}]]
-            hwire m3 $source_y $edge_x [sx $name [expr {$col == 0 ? 1 : $last_strip - 1}]]
-            hwire m3 [gy $name [expr {-$side}]] $edge_x [gx $name [expr {$col == 0 ? 0 : $mdac_nf - 1}]]
+            set edge_x [expr {$col == 0 ? [sx $name 0] - $edge_reach : [sx $name $mdac_nf] + $edge_reach}]
+            vwire m3 $edge_x $source_y [gy $name $out]
+            hwire m3 $source_y $edge_x [sx $name [expr {$col == 0 ? 1 : $mdac_nf - 1}]]
+            hwire m3 [gy $name $out] $edge_x [gx $name [expr {$col == 0 ? 0 : $mdac_nf - 1}]]
             v3 $edge_x $source_y
-            drop $edge_x $source_y [expr {$row == 0 ? $mdummy0 : $mdummy1}]
+            drop $edge_x $source_y $dummy_y
             incr col
             continue
         }
 
         # Contact the unit gates on the channel side only, to keep the wiring on g short.
-        device $name sg13_hv_nmos $x $y {*}$mdac_args [expr {$row == 0 ? "botc" : "topc"}] 0
+        device $name sg13_hv_nmos $x $y {*}$mdac_args [expr {$side > 0 ? "botc" : "topc"}] 0
+        dict lappend mgroups $bit $name
+        lappend mslots $name
         set drain_net [expr {$bit eq "M" ? "x" : "d2"}]
         strips $name $drain_y $drain_strips
         strips $name $source_y $source_strips
         gates $name 1 $finger_list
         v3 [sx $name $drain_drop] $drain_y
-        drop [sx $name $drain_drop] $drain_y [expr {$drain_net eq "x" ? $mchannel_x : $mchannel_d2}]
+        drop [sx $name $drain_drop] $drain_y $mchannel($drain_net)
+        set mreach($drain_net) [expr {max($mreach($drain_net), [sx $name $drain_drop])}]
 
-        # place the source switch beyond the dummy row
-        set switch_y [expr {$row == 0 ? $mswitch0 : $mswitch1}]
-        set rail_y [expr {$row == 0 ? $mrail0 : $mrail1}]
-        set xs [expr {[sx $name $switch_strip] + 0.51}]
-        set switch sw_$row$col
-        if {$row == 0} {
-            device $switch sg13_lv_nmos $xs $switch_y {*}$switch_args botc 0
+        # place the source switch beyond the dummy row, its drain strip under the unit's source strip
+        set switch msw_$row$col
+        device $switch sg13_lv_nmos [expr {[sx $name $switch_strip] + $switch_half}] $switch_y \
+            {*}$switch_args [expr {$side > 0 ? "botc" : "topc"}] 0
+        v123 [sx $switch 0] $switch_y
+        v3 [sx $switch 0] $source_y
+        vwire m4 [sx $switch 0] $switch_y $source_y
+        vwire m1 [sx $switch 1] $switch_y $strap_edge
+        if {$bit eq "M"} {
+            lappend m1_stub($row) [sx $switch 1]
         } else {
-            device $switch sg13_lv_nmos $xs $switch_y {*}$switch_args topc 0
+            lappend m2_tap($row) [list [sx $switch 1] $bit]
         }
-        set s0 [sx $switch 0]
-        set s2 [sx $switch 2]
-        set bar_offset [expr {min(0.5, $mdac_switch_w / 2.0 - 0.25)}]
-        set bar_y [expr {$row == 0 ? $switch_y + $bar_offset : $switch_y - $bar_offset}]
-        v1 $s0 $bar_y
-        v1 $s2 $bar_y
-        hwire m2 $bar_y $s0 $s2 0.4
-        v23 $s0 $bar_y
-        v3 $s0 $source_y
-        vwire m4 $s0 $bar_y $source_y
-        vwire m1 [sx $switch 1] $switch_y $rail_y
-        set gate_pad [gy $switch]
-        set gate_y [expr {$row == 0 ? $switch_y + 2.0 : $switch_y - 2.0}]
-        vwire m1 [sx $switch 1] [expr {$gate_pad + ($row == 0 ? 0.15 : -0.15)}] $gate_y
-        v1 [sx $switch 1] $gate_y
-        v2 [sx $switch 1] $gate_y
-        hwire m3 $gate_y [sx $switch 1] [expr {[sx $switch 1] + 1.2}]
-        v3 [expr {[sx $switch 1] + 1.2}] $gate_y
-        set select_net [expr {$bit eq "M" ? "vddl" : "ms$bit"}]
-        set track_y [expr {$row == 0 ? $mtrack0($select_net) : $mtrack1($select_net)}]
-        drop [expr {[sx $switch 1] + 1.2}] $gate_y $track_y
+        switch_gate $switch $side $mgate_jog $mtrack($row,[expr {$bit eq "M" ? "vddl" : "ms$bit"}])
         incr col
     }
     track g [gy mu_${row}1] 0 [gx mu_${row}[expr {$mdac_cols - 2}] [expr {$mdac_nf - 1}]]
 }
 
-# finish the channel, the rails and the select tracks
-track x $mchannel_x 0 [mcol_x 3]
-track d2 $mchannel_d2 0 $mdac_right
-foreach y [list $mrail0 $mrail1] {
-    hrail sub $y 0 $mdac_right
-    rail_trunk vss $y 0
+# finish the channel and the select tracks
+foreach net {x d2} { track $net $mchannel($net) 0 $mreach($net) }
+foreach net $select_nets {
+    track $net $mtrack(0,$net) 0 $mdac_right
+    track $net $mtrack(1,$net) 0 $mdac_right
 }
-foreach net $mtrack_nets {
-    track $net $mtrack0($net) 0 $mdac_right
-    track $net $mtrack1($net) 0 $mdac_right
+set mdac_labels {M M1 0 {bit 0} 1 {bit 1} 2 {bit 2}}
+set mdac_yc [expr {($mrow0 + [lindex $mrow_y 1]) / 2.0}]
+puts "m-DAC: [llength $mslots] unit halves and $mdummies dummy halves"
+
+# Draw the returns. Each row's M2 switches land on a strap of Metal1 and Metal2, tied to the other
+# row's at both ends and the centre, and the two join at the left where vss_m2 is labelled. M1's
+# two switches reach their own lines through gaps in the straps' Metal1, and join at vss_m1.
+puts "drawing the m-DAC returns"
+foreach row {0 1} dummy_y $mdummy_y out {-1 1} {
+    set strap_in($row) [expr {$dummy_y + $out * $d_strap}]
+    set strap_out($row) [expr {$strap_in($row) + $out * $strap_w}]
+    set line_in($row) [expr {$dummy_y + $out * $d_line}]
+    set line_out($row) [expr {$line_in($row) + $out * $line_w}]
+    set strap_y($row) [expr {($strap_in($row) + $strap_out($row)) / 2.0}]
+    set line_y($row) [expr {($line_in($row) + $line_out($row)) / 2.0}]
+
+    set pieces [list $strap_x]
+    set gaps($row) {}
+    foreach x [lsort -real $m1_stub($row)] {
+        set gap [list [expr {$x - $stub_w / 2.0 - $wide_space}] [expr {$x + $stub_w / 2.0 + $wide_space}]]
+        lappend pieces {*}$gap
+        lappend gaps($row) $gap
+    }
+    lappend pieces [expr {$end_tie_x + $end_tie_w}]
+    rect m2 $strap_x $strap_in($row) [lindex $pieces end] $strap_out($row)
+    foreach {a b} $pieces { stacked $a $strap_in($row) $b $strap_out($row) }
+
+    set line_end 0
+    foreach x $m1_stub($row) {
+        rect m1 [expr {$x - $stub_w / 2.0}] $strap_in($row) [expr {$x + $stub_w / 2.0}] $line_y($row)
+        set line_end [expr {max($line_end, $x + $stub_w / 2.0)}]
+    }
+    stacked 0 $line_in($row) $line_end $line_out($row)
 }
-set top [expr {$mtrack1(vddl) + 0.4}]
+stacked $strap_x $strap_out(0) [expr {$strap_x + $strap_w}] $strap_out(1)
+stacked 0 $line_out(0) $line_w $line_out(1)
+rect m2 [expr {$centre_tie_x - $centre_tie_w / 2.0}] $strap_in(0) [expr {$centre_tie_x + $centre_tie_w / 2.0}] $strap_in(1)
+rect m2 $end_tie_x $strap_in(0) [expr {$end_tie_x + $end_tie_w}] $strap_in(1)
+set port_at(vss_m1) [list [expr {$line_w / 2.0}] $mdac_yc metal2]
+set port_at(vss_m2) [list [expr {$strap_x + $strap_w / 2.0}] $mdac_yc metal2]
+
+# Reduce the returns to the resistance that sets each branch's mean source potential, for the
+# core_copy bench. M1's halves each return through a stub, a line and half of the join. M2's join
+# halves carry equal row currents; its straps and ties are solved as a network for the halves that
+# conduct. The switches' own stubs down to the straps are alike for M1 and M2 and are left out.
+proc strap_wires {row taps gaps corner} {
+    global strap_x strap_w centre_tie_x end_tie_x end_tie_w strap_y mdac_yc
+    set points [list [list [expr {$strap_x + $strap_w / 2.0}] $row:corner] \
+        [list $centre_tie_x $row:centre] [list [expr {$end_tie_x + $end_tie_w / 2.0}] $row:end]]
+    foreach tap $taps { lappend points [list [lindex $tap 0] $row:[lindex $tap 0]] }
+    foreach gap $gaps { foreach x $gap { lappend points [list $x $row:$x] } }
+    set points [lsort -real -index 0 $points]
+    set wires [list [list $row:corner pin [ohms {m1 m2} [expr {$strap_y($row) - $mdac_yc}] $strap_w $corner]]]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set layers {m1 m2}
+        foreach gap $gaps {
+            if {[lindex $a 0] >= [lindex $gap 0] - 1e-6 && [lindex $b 0] <= [lindex $gap 1] + 1e-6} { set layers m2 }
+        }
+        lappend wires [list [lindex $a 1] [lindex $b 1] [ohms $layers [expr {[lindex $b 0] - [lindex $a 0]}] $strap_w $corner]]
+    }
+    return $wires
+}
+proc wire_text {layers length width} {
+    set names [dict create m1 Metal1 m2 Metal2]
+    set text [join [lmap layer $layers { dict get $names $layer }] " and "]
+    return [format "%.1f um x %.1f um of %s, %.3f Ohm typical, %.3f Ohm worst" $width [expr {abs($length)}] \
+        $text [ohms $layers $length $width 0] [ohms $layers $length $width 1]]
+}
+foreach row {0 1} {
+    set x [lindex $m1_stub($row) 0]
+    puts "return of M1, row $row stub: [wire_text m1 [expr {$line_y($row) - $strap_in($row)}] $stub_w]"
+    puts "return of M1, row $row line: [wire_text {m1 m2} [expr {$x - $line_w / 2.0}] $line_w]"
+    puts "return of M1, row $row join: [wire_text {m1 m2} [expr {$line_y($row) - $mdac_yc}] $line_w]"
+    puts "return of M2, row $row join: [wire_text {m1 m2} [expr {$strap_y($row) - $mdac_yc}] $strap_w]"
+}
+puts [format "return of M2, straps %.1f um x %.1f um of Metal1 and Metal2, ties %.1f um and %.1f um of Metal2" \
+    $strap_w [expr {$end_tie_x + $end_tie_w - $strap_x}] $centre_tie_w $end_tie_w]
+foreach corner {0 1} name {typical worst} {
+    set wires [concat [strap_wires 0 $m2_tap(0) $gaps(0) $corner] [strap_wires 1 $m2_tap(1) $gaps(1) $corner]]
+    lappend wires [list 0:centre 1:centre [ohms m2 [expr {$strap_y(1) - $strap_y(0)}] $centre_tie_w $corner]]
+    lappend wires [list 0:end 1:end [ohms m2 [expr {$strap_y(1) - $strap_y(0)}] $end_tie_w $corner]]
+    set join [expr {[ohms {m1 m2} [expr {$strap_y(0) - $mdac_yc}] $strap_w $corner] / 4.0 + \
+        [ohms {m1 m2} [expr {$strap_y(1) - $mdac_yc}] $strap_w $corner] / 4.0}]
+    for {set code 1} {$code <= 7} {incr code} {
+        set loads {}
+        foreach row {0 1} {
+            foreach tap $m2_tap($row) {
+                lassign $tap x bit
+                if {($code >> $bit) & 1} { lappend loads $row:$x }
+            }
+        }
+        set straps($name,$code) [expr {[mean_return $wires $loads] - $join}]
+    }
+}
+for {set code 1} {$code <= 7} {incr code} {
+    puts [format "return of M2, straps and ties at m = %d, mean of the halves that conduct: %.3f Ohm typical, %.3f Ohm worst" \
+        $code $straps(typical,$code) $straps(worst,$code)]
+}
+set top [expr {$mtrack(1,vddl) + $edge_margin}]
 
 # draw A_v and M3 in one row: M3, the input pair and tail, the followers, the PMOS load and bias copies
 puts "drawing A_v and M3"
+set rail_lead 1.4       ;# a row's tie rail starts before its first device
+set rail_pin_lead 1.0   ;# and rises to the channel there
+set well_margin 1.0     ;# n-well past a row's last device or tap
+set av_nrail 4.2        ;# substrate ties below the A_v row, clear of the PMOS well
+set av_prail 2.4        ;# the PMOS well ties
+set row_rail 1.8        ;# tie rail below the periphery rows
 set yav [expr {$top + 5.0}]
 place_row $yav 0 {
     {2 m3dev sg13_hv_nmos {w 5 l 1 nf 2}}
@@ -375,8 +626,8 @@ foreach {net k} {nd 0 tail 1 vg3 2 tail 3 nd 4} { strip_pin $net pair $k }
 foreach {net k} {ds 0 xs 1 xs 2 ds 3} { gate_pin $net pair $k }
 foreach {net k} {nt 0 vss 1 tail 2} { strip_pin $net tailm $k }
 foreach k {0 1} { gate_pin nt tailm $k }
-hrail hvsub [expr {$yav - 4.2}] [expr {[left m3dev] - 1.4}] [right tailm]
-rail_pin vss [expr {[left m3dev] - 1.0}] [expr {$yav - 4.2}]
+hrail hvsub [expr {$yav - $av_nrail}] [expr {[left m3dev] - $rail_lead}] [right tailm]
+rail_pin vss [expr {[left m3dev] - $rail_pin_lead}] [expr {$yav - $av_nrail}]
 
 # tie each follower's own well to its source
 foreach name {fx fd} source {xs ds} input {x d2} {
@@ -386,7 +637,7 @@ foreach name {fx fd} source {xs ds} input {x d2} {
     set tap_x [expr {[sx $name 1] + 1.2}]
     vrail hvwell $tap_x [expr {$yav - 1.5}] [expr {$yav + 1.5}]
     hwire m1 $yav [sx $name 1] $tap_x
-    rect nwell [expr {[left $name] - 0.9}] [expr {$yav - 3.0}] [expr {$tap_x + 1.0}] [expr {$yav + 3.0}]
+    rect nwell [expr {[left $name] - 0.9}] [expr {$yav - 3.0}] [expr {$tap_x + $well_margin}] [expr {$yav + 3.0}]
 }
 
 # interdigitate the mirror load as P1 P2 P2 P1 and connect the bias copies
@@ -395,9 +646,9 @@ foreach {net k} {nt 0 $hv_supply 1 ds 2} { strip_pin [subst $net] ptd $k }
 foreach name {pbx ptd} { foreach k {0 1} { gate_pin ib_av $name $k } }
 foreach {net k} {nd 0 $hv_supply 1 vg3 2 $hv_supply 3 nd 4} { strip_pin [subst $net] load $k }
 foreach k {0 1 2 3} { gate_pin nd load $k }
-hrail hvwell [expr {$yav - 2.4}] [expr {[left pbx] - 1.4}] [right load]
-rail_pin $hv_supply [expr {[left pbx] - 1.0}] [expr {$yav - 2.4}]
-rect nwell [expr {[left pbx] - 2.4}] [expr {$yav - 3.4}] [expr {[right load] + 1.0}] [expr {$yav + 2.2}]
+hrail hvwell [expr {$yav - $av_prail}] [expr {[left pbx] - $rail_lead}] [right load]
+rail_pin $hv_supply [expr {[left pbx] - $rail_pin_lead}] [expr {$yav - $av_prail}]
+rect nwell [expr {[left pbx] - 2.4}] [expr {$yav - $av_prail - $well_margin}] [expr {[right load] + $well_margin}] [expr {$yav + 2.2}]
 
 # add the dominant-pole capacitor, top plate on vg3
 set cap_x [snap [expr {[right load] + 16.0}]]
@@ -454,16 +705,16 @@ gate_pin it ncopy 0
 strip_pin rb nrep 0
 strip_pin rs nrep 1
 gate_pin rb nrep 0
-set rail_y [expr {$ypn - 1.8}]
+set rail_y [expr {$ypn - $row_rail}]
 foreach {name drain gate} {wn w it ss rs wb vn wb w} {
     tiny_drain_pin $drain $name
     tiny_gate_pin $gate $name
     source_stub $name $rail_y
 }
-hrail hvsub $rail_y [expr {[left casc0] - 1.4}] [right mrep]
-rail_pin vss [expr {[left casc0] - 1.0}] $rail_y
-hrail sub $rail_y [expr {[left ncopy] - 1.4}] [right vn]
-rail_pin vss [expr {[left ncopy] - 1.0}] $rail_y
+hrail hvsub $rail_y [expr {[left casc0] - $rail_lead}] [right mrep]
+rail_pin vss [expr {[left casc0] - $rail_pin_lead}] $rail_y
+hrail sub $rail_y [expr {[left ncopy] - $rail_lead}] [right vn]
+rail_pin vss [expr {[left ncopy] - $rail_pin_lead}] $rail_y
 set top [channel [expr {$ypn + 2.3}] {vref c0 c1 c2 c3 vcg pk nk vddl rb it vss rs w wb}]
 
 # draw the PMOS row of the n-DAC periphery: fold mirror, VDD mirror, start-up switch and inverters
@@ -493,12 +744,12 @@ strip_pin vcg psd 0
 strip_pin $hv_supply psd 1
 gate_pin pk psd 0
 set fold_bottom [expr {$ypp - $fold_w / 2.0 - 1.1}]
-hrail hvwell $fold_bottom [expr {[left fold0] - 1.4}] [right psd]
-rail_pin $hv_supply [expr {[left fold0] - 1.0}] $fold_bottom
-rect nwell [expr {[left fold0] - 2.4}] [expr {$fold_bottom - 1.0}] [expr {[right psd] + 1.0}] [expr {$ypp + $fold_w / 2.0 + 1.0}]
+hrail hvwell $fold_bottom [expr {[left fold0] - $rail_lead}] [right psd]
+rail_pin $hv_supply [expr {[left fold0] - $rail_pin_lead}] $fold_bottom
+rect nwell [expr {[left fold0] - 2.4}] [expr {$fold_bottom - $well_margin}] [expr {[right psd] + $well_margin}] [expr {$ypp + $fold_w / 2.0 + $well_margin}]
 
 # put the start-up switch in its own well on vcg, tied through its drain
-set rail_y [expr {$ypp - 1.8}]
+set rail_y [expr {$ypp - $row_rail}]
 tiny_drain_pin vcg pp 1.6
 tiny_gate_pin wb pp
 source_stub pp $rail_y
@@ -518,121 +769,176 @@ rail_pin vddl [expr {[right vp] + 1.6}] $rail_y
 rect nwell [expr {[left wp] - 1.2}] [expr {$rail_y - 0.6}] [expr {[right vp] + 2.8}] [expr {$ypp + 1.3}]
 set top [channel [expr {$ypp + $fold_w / 2.0 + 1.2}] [list y vref $hv_supply pk vcg vddl wb vss w]]
 
+
 # draw the n-DAC array: N_ref and the units in common centroid inside a ring of dummies
 puts "drawing the n-DAC array"
-set ndac_pitch [expr {$ndac_l + 2.0}]
+set ndac_gap 1.32                                 ;# column gap: diffusion space beside the edge strips' pads
+set ndac_tap [expr {min(0.55, $ndac_w / 2.0 - 0.42)}]   ;# drain and source via rows on a strip
+set npad [expr {$ndac_w / 2.0 + $gate_contact}]
+set nrow_pitch [expr {2 * $npad + $gate_clear + 4 * $track_pitch}]
+set nswitch_half [expr {($ndac_switch_l + $strip_gap) / 2.0}]
+set nswitch_space 0.75                            ;# switch centre to its rail: half the diffusion and M1.e
+set rail_w 1.5
+set pass_x 3.0                                    ;# the middle row's sources pass the bottom row here
+set rail_gap 0.6                                  ;# rail to the first select track
+set ngate_jog 1.0                                 ;# switch gate drop, past its source strip
+
 set ndac_cols [expr {[llength [lindex $ndac_pattern 0]] + 2}]
-set ndac_right [expr {$ndac_cols * $ndac_pitch}]
+set ndac_rows [llength $ndac_pattern]
+set ndac_pitch [snap [expr {[width $ndac_l 1] + $ndac_gap}]]
+set ndac_x0 [expr {$rail_w + $array_margin}]
+set ndac_right [expr {$ndac_x0 + $ndac_cols * $ndac_pitch}]
 set unit_args [list w $ndac_w l $ndac_l]
 set nswitch_args [list w $ndac_switch_w l $ndac_switch_l viasrc 0 viadrn 0 viagate 0]
-set npad [expr {$ndac_w / 2.0 + 0.22}]
-set nslot [expr {min(0.55, $ndac_w / 2.0 - 0.42)}]
-proc ncol_x {col} { global ndac_pitch; return [snap [expr {($col + 0.5) * $ndac_pitch}]] }
+proc ncol_x {col} { global ndac_pitch ndac_x0; return [snap [expr {$ndac_x0 + ($col + 0.5) * $ndac_pitch}]] }
 
-set ntrack_nets {n0 n1 n2 n3 vddl}
-set nbase [expr {$top + 1.0}]
-set nrail0 [expr {$nbase + 3.7}]
-set nswitch0 [expr {$nrail0 + 1.0}]
-set ndummy0 [expr {$nswitch0 + 3.3}]
-set nrow0 [snap [expr {$ndummy0 + $ndac_w + 1.34}]]
-set nrow1 [snap [expr {$nrow0 + 2 * $npad + 3.7}]]
-set ndummy1 [snap [expr {$nrow1 + $ndac_w + 1.34}]]
-set nswitch1 [expr {$ndummy1 + 3.3}]
-set nrail1 [expr {$nswitch1 + 1.0}]
-foreach net $ntrack_nets index {0 1 2 3 4} {
-    set ntrack0($net) [expr {$nbase + $index * 0.7}]
-    set ntrack1($net) [expr {$nrail1 + 0.9 + $index * 0.7}]
+# Rows 0 and 1 have their gate contacts and drains above the channel, row 2 below. Rows 0 and 1
+# switch their sources below the array and row 2 above, so every row keeps one orientation.
+set ngate_side {1 1 -1}
+set nsource_side {-1 -1 1}
+set nchannel {0 1 1}
+
+# outward from a dummy row: its gate track, switch gate landing, switch, rail and select tracks
+set nd_switch [expr {$npad + $gate_clear + $gate_stub + $ndac_switch_w / 2.0 + $gate_contact}]
+set nd_rail [expr {$nd_switch + $nswitch_space}]
+set nd_track [expr {$nd_rail + $rail_w + $rail_gap}]
+foreach side {-1 1} { set nselect($side) {} }
+foreach pattern $ndac_pattern source_side $nsource_side {
+    foreach bit $pattern {
+        if {$bit eq "E"} { continue }
+        set net [expr {$bit eq "R" ? "vddl" : "n$bit"}]
+        if {[lsearch -exact $nselect($source_side) $net] < 0} { lappend nselect($source_side) $net }
+    }
 }
-foreach bit {0 1 2 3} { set ctrack(c$bit) [expr {$nrow0 + $npad + 0.9 + $bit * 0.7}] }
+foreach side {-1 1} { set nselect($side) [lsort $nselect($side)] }
+set ndummy_y [list [snap [expr {$top + $array_margin + ([llength $nselect(-1)] - 1) * $track_pitch + $nd_track}]]]
+set nrow_y {}
+for {set row 0} {$row < $ndac_rows} {incr row} { lappend nrow_y [expr {[lindex $ndummy_y 0] + ($row + 1) * $nrow_pitch}] }
+lappend ndummy_y [expr {[lindex $nrow_y end] + $nrow_pitch}]
+foreach side {-1 1} dummy_y $ndummy_y {
+    set index 0
+    foreach net $nselect($side) {
+        set ntrack($side,$net) [expr {$dummy_y + $side * ($nd_track + $index * $track_pitch)}]
+        incr index
+    }
+}
+foreach channel {0 1} {
+    foreach bit {0 1 2 3} {
+        set ctrack($channel,$bit) [expr {[lindex $nrow_y $channel] + $npad + $gate_clear + $bit * $track_pitch}]
+    }
+}
 
-foreach y [list $ndummy0 $ndummy1] side {-1 1} row {b t} {
+# draw the dummy rows, gate contacts outward
+set ndummies 0
+foreach y $ndummy_y out {-1 1} row {b t} {
     for {set col 0} {$col < $ndac_cols} {incr col} {
         set name nd_$row$col
         device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args
         strips $name $y {0 1}
-        gates $name $side {0}
+        gates $name $out {0}
+        incr ndummies
     }
     track vss $y 0 [expr {$ndac_right + 1}]
-    track vss [gy nd_${row}0 $side] 0 [gx nd_${row}[expr {$ndac_cols - 1}] 0]
+    track vss [gy nd_${row}0 $out] 0 [gx nd_${row}[expr {$ndac_cols - 1}] 0]
 }
 
-set nrow_y [list $nrow0 $nrow1]
-foreach pattern $ndac_pattern row {0 1} {
-    set y [lindex $nrow_y $row]
-    set side [expr {$row == 0 ? 1 : -1}]
-    set inner [expr {$y + $side * $nslot}]
-    set outer [expr {$y - $side * $nslot}]
+# draw the unit rows
+set ngroups {}
+set nslots {}
+foreach pattern $ndac_pattern row [range 0 [expr {$ndac_rows - 1}]] y $nrow_y \
+    side $ngate_side source_side $nsource_side channel $nchannel {
+    set inner [expr {$y + $side * $ndac_tap}]
+    set outer [expr {$y - $side * $ndac_tap}]
+    set dummy_y [lindex $ndummy_y [expr {$source_side < 0 ? 0 : 1}]]
+    set switch_y [expr {$dummy_y + $source_side * $nd_switch}]
+    set rail_edge [expr {$dummy_y + $source_side * $nd_rail}]
+    # a row below another row's channel drops its drains one track pitch beside that row's
+    set drain_jog [expr {$side < 0 ? $track_pitch : 0}]
+    set source_jog [expr {$source_side < 0 && $row > 0 ? -$pass_x : 0}]
     set col 0
     foreach bit [concat E $pattern E] {
         set name nu_$row$col
+        set x [ncol_x $col]
         if {$bit eq "E"} {
-            device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args
-        } else {
-            device $name sg13_lv_nmos [ncol_x $col] $y {*}$unit_args [expr {$row == 0 ? "botc" : "topc"}] 0
-        }
-        set drain_x [sx $name 0]
-        set source_x [sx $name 1]
-        if {$bit eq "E"} {
+            device $name sg13_lv_nmos $x $y {*}$unit_args
+            incr ndummies
+            if {$col > 0 && $col < $ndac_cols - 1} { lappend nslots $name }
             set pad [gy $name [expr {-$side}]]
-            v2 $drain_x $outer
-            v2 $source_x $outer
-            hwire m3 $outer $drain_x $source_x
-            v2 [ncol_x $col] $pad
-            vwire m3 [ncol_x $col] $outer $pad
-            v3 $source_x $outer
-            drop $source_x $outer [expr {$row == 0 ? $ndummy0 : $ndummy1}]
+            v2 [sx $name 0] $outer
+            v2 [sx $name 1] $outer
+            hwire m3 $outer [sx $name 0] [sx $name 1]
+            v2 $x $pad
+            vwire m3 $x $outer $pad
+            v3 [sx $name 1] $outer
+            drop [sx $name 1] $outer $dummy_y
             incr col
             continue
         }
-        set drain_net [expr {$bit eq "R" ? "it" : "c$bit"}]
-        set drain_track [expr {$bit eq "R" ? [gy $name] : $ctrack($drain_net)}]
+        device $name sg13_lv_nmos $x $y {*}$unit_args [expr {$side > 0 ? "botc" : "topc"}] 0
+        dict lappend ngroups $bit $name
+        lappend nslots $name
+        set gate_y($row) [gy $name]
         gates $name 1 {0}
-        if {$row == 0} {
+
+        # drain to its bit's track, or to the gate track for N_ref
+        set drain_x [sx $name 0]
+        set drain_track [expr {$bit eq "R" ? [gy $name] : $ctrack($channel,$bit)}]
+        if {$drain_jog == 0} {
             v23 $drain_x $inner
-            drop $drain_x $inner $drain_track
         } else {
             v2 $drain_x $inner
-            hwire m3 $inner $drain_x [expr {$drain_x + 0.7}]
-            v3 [expr {$drain_x + 0.7}] $inner
-            drop [expr {$drain_x + 0.7}] $inner $drain_track
+            hwire m3 $inner $drain_x [expr {$drain_x + $drain_jog}]
+            v3 [expr {$drain_x + $drain_jog}] $inner
         }
+        drop [expr {$drain_x + $drain_jog}] $inner $drain_track
+        if {$bit ne "R"} { lappend creach($channel,$bit) [expr {$drain_x + $drain_jog}] }
 
-        # place the source switch beyond the dummy row, its drain under the unit's source strip
-        set switch_y [expr {$row == 0 ? $nswitch0 : $nswitch1}]
-        set rail_y [expr {$row == 0 ? $nrail0 : $nrail1}]
-        set switch nsw_$row$col
-        if {$row == 0} {
-            device $switch $ndac_switch_type [expr {$source_x + 0.255}] $switch_y {*}$nswitch_args botc 0
+        # source down or up to its switch beyond the dummy row, the switch's drain strip under it
+        set source_x [sx $name 1]
+        set pass [expr {$source_x + $source_jog}]
+        if {$source_jog == 0} {
+            v23 $source_x $outer
         } else {
-            device $switch $ndac_switch_type [expr {$source_x + 0.255}] $switch_y {*}$nswitch_args topc 0
+            v2 $source_x $outer
+            hwire m3 $outer $pass $source_x
+            v3 $pass $outer
         }
-        v23 $source_x $outer
-        v123 $source_x $switch_y
-        vwire m4 $source_x $outer $switch_y
-        vwire m1 [sx $switch 1] $switch_y $rail_y
-        set gate_pad [gy $switch]
-        set gate_y [expr {$row == 0 ? $switch_y + 1.3 : $switch_y - 1.3}]
-        vwire m1 [gx $switch 0] [expr {$gate_pad + ($row == 0 ? 0.15 : -0.15)}] $gate_y
-        v1 [gx $switch 0] $gate_y
-        v2 [gx $switch 0] $gate_y
-        hwire m3 $gate_y [gx $switch 0] [expr {[gx $switch 0] + 1.0}]
-        v3 [expr {[gx $switch 0] + 1.0}] $gate_y
-        set select_net [expr {$bit eq "R" ? "vddl" : "n$bit"}]
-        set track_y [expr {$row == 0 ? $ntrack0($select_net) : $ntrack1($select_net)}]
-        drop [expr {[gx $switch 0] + 1.0}] $gate_y $track_y
+        vwire m4 $pass $outer $switch_y
+        v123 $pass $switch_y
+        set switch nsw_$row$col
+        device $switch sg13_lv_nmos [expr {$pass + $nswitch_half}] $switch_y {*}$nswitch_args \
+            [expr {$source_side < 0 ? "botc" : "topc"}] 0
+        vwire m1 [sx $switch 1] $switch_y $rail_edge
+        switch_gate $switch [expr {-$source_side}] $ngate_jog $ntrack($source_side,[expr {$bit eq "R" ? "vddl" : "n$bit"}])
         incr col
     }
-    track it [gy nu_${row}1] 0 [ncol_x [expr {$ndac_cols - 2}]]
+    track it $gate_y($row) 0 [ncol_x [expr {$ndac_cols - 2}]]
 }
-foreach net {c0 c1 c2 c3} { track $net $ctrack($net) 0 [ncol_x [expr {$ndac_cols - 2}]] }
-foreach y [list $nrail0 $nrail1] {
-    hrail sub $y 0 $ndac_right
-    rail_trunk vss $y 0
+foreach key [lsort [array names creach]] {
+    lassign [split $key ,] channel bit
+    track c$bit $ctrack($channel,$bit) 0 [tcl::mathfunc::max {*}$creach($key)]
 }
-foreach net $ntrack_nets {
-    track $net $ntrack0($net) 0 $ndac_right
-    track $net $ntrack1($net) 0 $ndac_right
+foreach side {-1 1} {
+    foreach net $nselect($side) { track $net $ntrack($side,$net) 0 $ndac_right }
 }
+
+# Draw the return rails over the substrate ties, joined at the left before the trunk, so every unit
+# and N_ref share the one via stack to vss.
+foreach dummy_y $ndummy_y out {-1 1} {
+    set inner [expr {$dummy_y + $out * $nd_rail}]
+    set nrail_outer($out) [expr {$inner + $out * $rail_w}]
+    set nrail_y($out) [expr {$inner + $out * $rail_w / 2.0}]
+    hrail sub $nrail_y($out) $ndac_x0 [expr {$ndac_right - $tie_inset}]
+    rect m1 0 $inner [expr {$ndac_right - $tie_inset}] $nrail_outer($out)
+}
+rect m1 0 $nrail_outer(-1) $rail_w $nrail_outer(1)
+rail_trunk vss $nrail_y(-1) 0
+
+set ndac_labels {R N_ref 0 {bit 0} 1 {bit 1} 2 {bit 2} 3 {bit 3}}
+set nunits 0
+dict for {bit names} $ngroups { incr nunits [llength $names] }
+puts "n-DAC: $nunits units and $ndummies dummies"
+set top [expr {[lindex $ndummy_y 1] + $nd_track + ([llength $nselect(1)] - 1) * $track_pitch + $edge_margin}]
 
 # draw the trunks and label the ports
 puts "drawing the trunks and ports"
@@ -647,6 +953,15 @@ foreach net $trunk_nets {
         port make [expr {[lsearch -exact $ports $net] + 1}]
     }
 }
+foreach net [array names port_at] {
+    lassign $port_at($net) x y layer
+    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $net c $layer
+    port make [expr {[lsearch -exact $ports $net] + 1}]
+}
+
+report_centroids m-DAC $mgroups $mdac_labels $mslots
+report_centroids n-DAC $ngroups $ndac_labels $nslots
 
 select top cell
 puts "writing core.gds"
