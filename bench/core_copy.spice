@@ -56,7 +56,9 @@ Vsink sink 0 1.5
 * M1 and M2 return on their own nets, read by Vm1 and Vm2. The extraction holds no wire
 * resistance, so every return wire is added here as make layout prints it from the drawing, with
 * the kit's worst-case sheet resistance at every corner: Metal1 135 and Metal2 103 mOhm per square,
-* 58.4 stacked with via1.
+* 58.4 stacked with via1. The drain wires are left out, because d2 is one net with A_v's input. At
+* m = 7 its trunk and track drop about 5.0 mV to the M2 drains against 0.8 mV on x to M1's, and
+* that 4.2 mV moved the copy by -0.035 % in a schematic run at tt.
 Vm1 vss_m1 m1r 0
 * M1 half of row 0: stub 1.0 um x 5.3 um of Metal1 at 135 mOhm/sq
 Rm1s0 m1r m1a 0.716

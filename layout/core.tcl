@@ -773,7 +773,7 @@ set top [channel [expr {$ypp + $fold_w / 2.0 + 1.2}] [list y vref $hv_supply pk 
 # draw the n-DAC array: N_ref and the units in common centroid inside a ring of dummies
 puts "drawing the n-DAC array"
 set ndac_gap 1.32                                 ;# column gap: diffusion space beside the edge strips' pads
-set ndac_tap [expr {min(0.55, $ndac_w / 2.0 - 0.42)}]   ;# drain and source via rows on a strip
+set ndac_tap [expr {min(0.55, $ndac_w / 2.0 - 0.42)}]   ;# via rows on a strip, 0.42 inside its ends
 set npad [expr {$ndac_w / 2.0 + $gate_contact}]
 set nrow_pitch [expr {2 * $npad + $gate_clear + 4 * $track_pitch}]
 set nswitch_half [expr {($ndac_switch_l + $strip_gap) / 2.0}]
@@ -792,8 +792,8 @@ set unit_args [list w $ndac_w l $ndac_l]
 set nswitch_args [list w $ndac_switch_w l $ndac_switch_l viasrc 0 viadrn 0 viagate 0]
 proc ncol_x {col} { global ndac_pitch ndac_x0; return [snap [expr {$ndac_x0 + ($col + 0.5) * $ndac_pitch}]] }
 
-# Rows 0 and 1 have their gate contacts and drains above the channel, row 2 below. Rows 0 and 1
-# switch their sources below the array and row 2 above, so every row keeps one orientation.
+# Rows 0 and 1 have their gate contacts and drains above the channel and row 2 below. Rows 0 and 1
+# take their switches below the array and row 2 above. Every unit keeps its drain on the left.
 set ngate_side {1 1 -1}
 set nsource_side {-1 -1 1}
 set nchannel {0 1 1}
@@ -852,7 +852,7 @@ foreach pattern $ndac_pattern row [range 0 [expr {$ndac_rows - 1}]] y $nrow_y \
     set dummy_y [lindex $ndummy_y [expr {$source_side < 0 ? 0 : 1}]]
     set switch_y [expr {$dummy_y + $source_side * $nd_switch}]
     set rail_edge [expr {$dummy_y + $source_side * $nd_rail}]
-    # a row below another row's channel drops its drains one track pitch beside that row's
+    # row 2 drops its drains into row 1's channel, one track pitch beside row 1's drops
     set drain_jog [expr {$side < 0 ? $track_pitch : 0}]
     set source_jog [expr {$source_side < 0 && $row > 0 ? -$pass_x : 0}]
     set col 0

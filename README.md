@@ -52,11 +52,15 @@ g are held low, so the loops start next to their operating point.
 
 ![Drawn core](doc/core_layout.png)
 
-The current-copy core as drawn by layout/core.tcl (266 um x 126 um, 32,104 um2): the m-DAC array
-with M1 and the seven M2 units in common centroid inside a ring of dummies, the n-DAC array with the
-two N_ref units and fifteen units likewise, the fold mirror, the cascodes and replica, M3 and A_v.
-`signoff run signoff/core.toml` passes its DRC, LVS and extraction on it; every bench of the channel
-simulates its extracted netlist (capacitance only).
+The current-copy core as drawn by layout/core.tcl (240 um x 147 um, 35,247 um2, the area that
+`signoff run signoff/core.toml` reports at commit 56e2f67; picture by `make layout_png`). The m-DAC
+array holds M1 and the seven M2 units as halves of eight fingers in common centroid inside a ring of
+dummies, with M1's and M2's switches returning on straps and ports of their own (vss_m1, vss_m2).
+The n-DAC array holds the two N_ref units and fifteen units in three rows, likewise centred. Above
+the m-DAC are M3 and A_v, the cascodes and replica, and the fold mirror. `make layout` prints each
+matched group's centroid offset (within 2 nm) and the return wires' resistance. `signoff run
+signoff/core.toml` passes its DRC, LVS, extraction and copy row on it, and every bench of the
+channel simulates its extracted netlist (capacitance only).
 
 ## Results
 
@@ -67,8 +71,8 @@ whole of `.ci/run`. Every transistor figure simulates the channel with the drawn
 real-number model with parameters from those simulations at the same corner, the logic rows from
 the Icarus testbenches, and the flow rows from the sequencer placed and routed by the stock
 OpenROAD flow and timed at the slow and fast corners with a 5 % derate. `signoff run
-signoff/core.toml` passes in the same run, with the core's copy error (−0.007 to 0.004 %) as its
-own row. Both configurations end in SIGNOFF PASS, and the pending list is empty. The four planted
+signoff/core.toml` passes in the same run, with the core's copy error (−0.007 to 0.004 %, M1 then
+read by a replica at ideal ground) as its own row. Both configurations end in SIGNOFF PASS, and the pending list is empty. The four planted
 faults are caught: Z_m's inputs swapped (output resistance), one n-DAC unit of bit 3 left out
 (the model's DNL, 0.99 LSB), the running charge compared one unit late (39,478 failures
 in the logic benches), and an m-DAC switch on the wrong select line (LVS of the core).
@@ -118,6 +122,26 @@ degrees or more at tt, slow and fast (aim 60 degrees). At the crossing of fast d
 3.0 V the Z_m margin is 59.1 degrees (doc/crossings.md), below the aim and above the 55-degree row.
 The two stretch rows are missed: the output resistance with the sink at 0.2 V and the 0.03 % net
 charge.
+
+The core was redrawn after that CI run (doc/failures.md, core layout), and the table has not been
+rerun as a whole on it. On the redrawn core (commit 56e2f67), `signoff run signoff/core.toml`
+passes with a copy error of −0.076 to +0.090 % at m = 1 and 7 over tt, slow and fast, with M1 and
+M2 read in their own returns and the drawn return wires at worst-case metal. The benches nearest
+the core were run once each with `signoff sim signoff/junstim.toml`, and the same commands were run
+on the core as it was before (commit 1193a60):
+
+| command | figure | redrawn core | core before |
+| --- | --- | --- | --- |
+| `fs --corner tt` (30 samples) | err_pct | −1.82 to 3.60 %, mean 0.07 %, sigma 1.14 % | −1.72 to 2.24 %, mean 0.24 %, sigma 1.04 % |
+| `rout --corner fast` | min_mohm | 8.92 MOhm | 8.92 MOhm (CI run) |
+| `stb --corner tt --at mcode=7 --at ncode=15 --at rload=10000` | pm_av, pm_zm, pm_vf | 69.3, 101.3, 80.0 deg | 69.2, 101.3, 80.0 deg |
+| `settle --corner slow` (10 samples) | dev_pct | 0.131 to 0.209 % | 0.141 to 0.193 % (CI run) |
+| `model --corner tt` | model_dnl_n, model_agreement | 0.002 LSB, 0.0069 % | 0.0019 LSB, 0.0056 % (CI run) |
+
+The untrimmed figures differ within the spread of 30 samples, because every half unit is now an
+instance of its own and draws its own mismatch. On the redrawn core the m-DAC switch fault is caught
+by LVS in that run of signoff/core.toml, and the n-DAC fault, applied to a copy, reads 0.9946 LSB in
+`model --corner tt`.
 
 ## Ports
 

@@ -239,6 +239,41 @@ simulations at the corner named.
    planted logic fault changed from a limit of 5251 units, which no single phase can reach under
    the new test, to the running charge compared one unit late.
 
+## Core layout (bench core_copy, signoff/core.toml)
+
+1. The m-DAC's source switches returned through the substrate-tie rails, Metal1 0.26 um wide, each
+   carrying 60 uA to one via stack at its left end, about 180 um from the farthest switch. The
+   extraction holds capacitance only and the bench read M1 through a replica at ideal ground, so
+   the copy error read -0.007 to 0.004 %. The fault-before run added the old rails, their via
+   stacks and the trunk between them as resistors to the core's schematic in the core_copy deck at
+   tt, with M1 read in its own switch: +1.43 % with typical metal (Metal1 110 mOhm/sq, 9 Ohm a via)
+   and +1.69 % with worst-case metal (135 mOhm/sq, 20 Ohm a via), against 0.5 %. The replica read
+   -7.5 % and -11.6 % in the same runs, so it could not stand in for M1 either. Cause: M1 shared
+   the lower rail with three M2 units and sat beyond two of them, and the lower rail's current also
+   crossed the trunk to the upper rail's stack, so M1's source sat 0.79 mV above the M2 mean at
+   typical metal. Fix: every M2 switch lands on a strap of Metal1 and Metal2, 4 um wide, whose two
+   rows are tied at both ends and the centre and joined at the left, where vss_m2 is labelled. M1's
+   two switches reach their own 2 um lines through gaps in the straps' Metal1 and join at vss_m1.
+   The bench reads both currents in their own returns, with every drawn return wire as a resistor
+   at worst-case metal, as `make layout` prints it, and the row runs at m = 1 and m = 7. The
+   repair-after run (`signoff run signoff/core.toml`) reads -0.076 to -0.072 % at m = 7 and +0.040
+   to +0.090 % at m = 1 over tt, slow and fast.
+2. In the 2 x 4 grid of whole m-DAC units M1 sat 19.9 um and 3.9 um from the array centre and
+   39.9 um from the m = 1 copy, and bit 0 was off centre too. The n-DAC's bit 0, a single unit in
+   two rows, sat half a row pitch (3.1 um) off. Cause: a whole unit, or one unit in two rows, cannot
+   share the array's centroid. Fix: each m-DAC unit is two halves of eight fingers (40u x 2u), each
+   its own instance with its own switch, in the rows 2 2 1 M 0 1 2 2 and 2 2 1 0 M 1 2 2. The n-DAC
+   is drawn in three rows of seven with bit 0 between the two halves of N_ref in the middle row,
+   whose sources pass under the bottom row to their switches. `make layout` prints each group's
+   centroid, within 2 nm of its array's centre (the 5 nm grid).
+3. The schematic listed 24 n-DAC dummies against 27 drawn, and in both arrays the dummy rows sat
+   closer to the units (3.3 um in the n-DAC, 6.3 um in the m-DAC) than the unit rows to each other
+   (6.1 and 7.7 um). Fix: the dummy rows sit at the unit row pitch, and the schematics list the
+   dummies as drawn (28 units in the n-DAC, 24 halves in the m-DAC).
+4. The n-DAC's two tie rails reached the vss trunk through separate single-via stacks with the
+   trunk between them, so its rows returned through different resistances. No figure showed it.
+   Fix: the rails are 1.5 um of Metal1 and join at the left before the one stack to the trunk.
+
 ## Bench failures
 
 1. The stb deck's operating point put the bridge's level-shifter latches in the wrong state, with
