@@ -2,7 +2,7 @@
 
 CONFIG := signoff/junstim.toml
 
-.PHONY: all build layout layout_png logic pytest pulse trim crossings flow linearity lowcode signoff test clean
+.PHONY: all build layout layout_png logic pytest pulse trim crossings hvrange flow linearity lowcode signoff test clean
 
 all: build
 
@@ -52,6 +52,10 @@ trim:
 
 crossings: build
 	python3 tools/crossings.py
+
+# The stress bench at 40 conditions, about two CPU hours, so CI leaves it out.
+hvrange: build
+	python3 tools/hv_range.py
 
 flow:
 	flow/run.sh

@@ -20,7 +20,7 @@ Vddl vddl 0 PWL(0 0 2u {vddl})
 Iref iref 0 1u
 Rref iref 0 10G
 
-* DIS pattern through 1 kOhm: current path off, one high side on. SD stays open until 150 us,
+* DIS pattern through 1 kOhm: current path off, one high side on. SD stays open until 70 us,
 * when the gate rails have charged, so the discharge starts from a settled bridge.
 Rt0 t0 0 1k
 Rt1 t1 0 1k
@@ -40,7 +40,7 @@ Vhs1 hs1 0 PWL(0 0 2u {vddl*pol})
 Vhs2 hs2 0 PWL(0 0 2u {vddl*(1-pol)})
 Rls1 ls1 0 1k
 Rls2 ls2 0 1k
-Vsd sd_s 0 PWL(0 0 150u 0 150.002u {vddl})
+Vsd sd_s 0 PWL(0 0 70u 0 70.002u {vddl})
 Rsd sd_s sd 1k
 Rdump dump vddl 1k
 
@@ -64,17 +64,18 @@ let failed = 0
 foreach p 1 0
   alterparam pol=$p
   reset
-  tran 100n 400u 0 500n uic
-  * time constant from 160 us, once SD has closed
+  tran 100n 290u 0 500n uic
+  * time constant from 80 us, once SD has closed; a constant up to the 200 us limit ends in
+  * the run
   let vc = abs(v(ret) - v(dl))
-  meas tran vstart find vc at=160u
+  meas tran vstart find vc at=80u
   let vend = vstart/exp(1)
   let t_e = -1
-  meas tran t_e when vc=vend fall=1 td=160u
+  meas tran t_e when vc=vend fall=1 td=80u
   if t_e < 0
     let failed = 1
   end
-  let t_e = t_e - 160u
+  let t_e = t_e - 80u
   if t_e > tau_worst
     let tau_worst = t_e
   end

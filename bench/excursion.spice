@@ -29,25 +29,25 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vddl 1k
 
-* The sequencer's 1024-clock hold-off after reset passes on a digital 16 MHz clock from 5 us to
-* 80.1 us, because every edge of an analog clock costs about seven time steps of the whole
-* channel. From 80.25 us the clock is 1 MHz with 2 ns edges through 1 kOhm, rising 0.25 us past
-* each microsecond. Reset is released at 3 us and start comes at 100 us, once the rails have
-* settled (about 75 us after the supply ramp).
-Vfast fast_s 0 PWL(0 0 5u 0 5.002u {vddl} 80.1u {vddl} 80.102u 0)
+* The sequencer's 1024-clock hold-off after reset passes on a digital 20 MHz clock from 5 us to
+* 60.1 us, because every corner of an analog clock costs about ten time steps of the whole
+* channel. From 60.25 us the clock is 1 MHz with 20 ns edges through 1 kOhm, rising 0.25 us past
+* each microsecond. Reset is released at 3 us and start comes at 70 us, when the current path has
+* long settled and vgh is within 20 mV of its final level.
+Vfast fast_s 0 PWL(0 0 5u 0 5.002u {vddl} 60.1u {vddl} 60.102u 0)
 Afast [fast_s] [d_fast_on] fast_level
 Voscrate oscrate 0 1
-Aosc oscrate d_osc clock16
+Aosc oscrate d_osc clock20
 Agate [d_osc d_fast_on] d_fast gate
 .model fast_level adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
-.model clock16 d_osc(cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=180
+.model clock20 d_osc(cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
 .model gate d_and
-Vclk clk_s 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) td=80u r=0u
+Vclk clk_s 0 PWL(0 0 0.25u 0 0.27u {vddl} 0.75u {vddl} 0.77u 0 1u 0) td=60u r=0u
 Rclk clk_s clk 1k
 Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl})
 Rrst rst_s rst_n 1k
-Vstart start_s 0 PWL(0 0 100u 0 100.002u {vddl} 101u {vddl} 101.002u 0)
+Vstart start_s 0 PWL(0 0 70u 0 70.002u {vddl} 71u {vddl} 71.002u 0)
 Rstart start_s start 1k
 
 Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd
@@ -74,7 +74,7 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
-tran 50n 250u 0 200n uic
+tran 50n 220u 0 200n uic
 write hv.raw
 
 let iel = i(vel)
@@ -125,8 +125,8 @@ if t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 and t_sd > 0
   let t_c = t_sd - 20n
   meas tran vc_sd find vc at=$&t_c
   let net_pct = abs(vc_sd)*10e-9/5.25e-9*100
-  meas tran peak1 max vhigh1 from=10u to=250u
-  meas tran peak2 max vhigh2 from=10u to=250u
+  meas tran peak1 max vhigh1 from=10u to=220u
+  meas tran peak2 max vhigh2 from=10u to=220u
   let v_peak = peak1
   if peak2 > peak1
     let v_peak = peak2

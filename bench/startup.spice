@@ -9,7 +9,7 @@
 
 .param mcode=7 ncode=15
 
-* supplies ramp up from zero over 2 us; the gate rails and the regulator settle by about 75 us
+* supplies ramp up from zero over 2 us; the gate rails and the regulator settle within about 60 us
 Vdd vdd 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 PWL(0 0 2u {vddl})
 
@@ -34,15 +34,15 @@ Rls2 ls2 0 1k
 Rsd sd vddl 1k
 Rdump dump vddl 1k
 
-* en, phase and the M2 switches rise together at 100 us, 2 ns edges through 1 kOhm
-Ven en_s 0 PWL(0 0 100u 0 100.002u {vddl})
+* en, phase and the M2 switches rise together at 70 us, 2 ns edges through 1 kOhm
+Ven en_s 0 PWL(0 0 70u 0 70.002u {vddl})
 Ren en_s en 1k
 Rph en_s phase 1k
-Vm0 ms0_g 0 PWL(0 0 100u 0 100.002u {vddl*(floor(mcode)-2*floor(mcode/2))})
+Vm0 ms0_g 0 PWL(0 0 70u 0 70.002u {vddl*(floor(mcode)-2*floor(mcode/2))})
 Rm0 ms0_g ms0 1k
-Vm1 ms1_g 0 PWL(0 0 100u 0 100.002u {vddl*(floor(mcode/2)-2*floor(mcode/4))})
+Vm1 ms1_g 0 PWL(0 0 70u 0 70.002u {vddl*(floor(mcode/2)-2*floor(mcode/4))})
 Rm1 ms1_g ms1 1k
-Vm2 ms2_g 0 PWL(0 0 100u 0 100.002u {vddl*(floor(mcode/4)-2*floor(mcode/8))})
+Vm2 ms2_g 0 PWL(0 0 70u 0 70.002u {vddl*(floor(mcode/4)-2*floor(mcode/8))})
 Rm2 ms2_g ms2 1k
 
 Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sinks ib_rail vgh vdd vddl 0 isink
@@ -58,9 +58,9 @@ Rf dl ret 10G
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 130u 0 50n uic
+tran 10n 100u 0 50n uic
 let isk = -i(vamp)
-meas tran ifinal avg isk from=126u to=130u
+meas tran ifinal avg isk from=96u to=100u
 if ifinal > 0.5e-6
   let hi = ifinal*1.01
   let lo = ifinal*0.99
@@ -68,9 +68,9 @@ if ifinal > 0.5e-6
   let t_hi = 0
   meas tran t_lo when isk=lo cross=last
   meas tran t_hi when isk=hi cross=last
-  let t_settle_us = (t_lo - 100u)*1e6
+  let t_settle_us = (t_lo - 70u)*1e6
   if t_hi > t_lo
-    let t_settle_us = (t_hi - 100u)*1e6
+    let t_settle_us = (t_hi - 70u)*1e6
   end
   print t_settle_us
 end

@@ -390,3 +390,83 @@ shortest run that shows the fault and the repair in ``doc/failures.md``.
      - The supply regulator refers to vq, a copy of the vgh shunt that carries no switching load:
        0.15 pC at tt.
      - ``net_charge``, ``net_charge_stretch``, ``excursion_net_charge``.
+
+Review of the phase limit and the new gate rails
+------------------------------------------------
+
+Before design work on them, the phase limit (a clock watchdog, the pin ``fault`` and the
+sequencer's response), the diode-stack gate rails and the HV budget for the whole legal range were
+given to one fresh reviewer with the specification and the changed plan only. It worked the cases
+by hand and with small decks of single devices, resistors and capacitors at the kit's corners, and
+ran no simulation of the channel. It found these cases sound: no legal pulse trips the watchdog
+(periods up to 1.053 us against at least 1.151 us), the stopped-clock bound of 5.59 nC at 1 MHz,
+a fast clock, the response order (no node below ground, DUMP forced on while a low side is still
+on reaches at most about 1.8 V), a reset with the clock stopped, and V_stack + 0.55 V at or below
+2.9 V with the switches still driven at 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - 34
+     - The plan said that every copy of I_ref stops while ``en`` is low, which includes IDLE, DIS
+       and the fault state: the rails would decay (V_stack 2.17 to 0.79 V and vgh 2.56 to 0.73 V in
+       10 ms in the reviewer's deck), DUMP would open, the off low sides' gates would rise with vgl,
+       and the watchdog would have no bias in DIS.
+     - serious
+     - A fault of the plan's text, not of the channel: ib_rail, the regulator's bias and reference
+       and the watchdog's copies come from a reference that ``en`` does not gate; only the current
+       path's copies stop.
+     - ``stress_hv_vmax`` (IDLE before, between and after the pulses, DIS); the watchdog bench
+       starting from zero bias with ``busy`` rising.
+   * - 35
+     - The largest legal double layer is not 0.55 V: with a clock 5 % slow and the +4 % gain limit
+       it is 0.575 V.
+     - minor
+     - The legal clock is 0.98 to 1.02 MHz, so the largest legal double layer is 0.557 V, and every
+       HV pair is budgeted for it.
+     - ``stress`` (trim code 20, 0.98 MHz), ``discharge`` with 0.56 V.
+   * - 36
+     - A clock slow enough to lengthen every period to just under the longest trip time (about
+       1.9 us) is never caught and puts about 10 nC in each phase, 1.04 V on 10 nF; the second phase
+       then lifts its electrode so far that electrode-domain shifters and Mc see 3.03 to 3.35 V.
+     - moderate
+     - Not fixed. A clock that slow is outside the legal range, the phase limit bounds each phase to
+       about 10 nC there, and the datasheet says that the HV pairs are not held in that case. The
+       interphase monitor of the electrode-monitor work checks the double layer before the second
+       phase.
+     - The datasheet's phase-limit section; the watchdog rows hold the trip time.
+   * - 37
+     - Clock glitches or runt pulses: an edge that resets the watchdog's capacitor without
+       advancing the sequencer, or a glitch that corrupts the phase counter (for example 31 to 63
+       in a 50-clock phase), keeps the phase on with the watchdog satisfied.
+     - moderate
+     - The watchdog is reset by ``tick``, which the sequencer's own flops toggle on every clock
+       they register, and a counter value beyond the state's programmed width is decoded as a
+       fault.
+     - ``logic_bench`` (runt and forced counter cases).
+   * - 38
+     - The trip-time spread is slightly wider than planned (1.15 to 1.91 us) and the one-shot may
+       leave charge on the timing capacitor.
+     - minor
+     - The trip time is measured over the whole legal range with mismatch, and the one-shot's
+       residual is measured.
+     - The watchdog rows.
+   * - 39
+     - The supply budget leaves out the rails' feed, the regulator's reference and the watchdog:
+       about 55 to 56 uA instead of 46.5 uA.
+     - minor
+     - None in the design; the figure is measured (55.5 uA at tt before the watchdog).
+     - ``supply_current``.
+   * - 40
+     - vgh moves 7.6 mV per 1 % of its feed current, so the feed mirror's mismatch uses up the vf
+       margin; and vgh does not follow VDD at 3.0 V as the plan said.
+     - minor
+     - The rail mirrors were enlarged (case 30) and the comment was corrected; vf stays at or below
+       2.87 V over 10 samples at the worst condition.
+     - ``stress_hv_vmax_slow_hot``; bench ``rails``.

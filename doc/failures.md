@@ -117,6 +117,16 @@ simulations at the corner named.
    turn-on to 81 to 124 ns and cut the bridge charge to 0.005 to 0.33 pC, but both electrodes then
    dipped about 1 V while floating, the supply current rose to 60.4 uA and the discharge deck lost
    its operating point at tt. Not fixed.
+2. The bench swap (bridge alone, 1 kOhm + 10 nF charged to 0.5 V, IP then the ANOD pattern) showed
+   the overlap across the legal range: the double layer lost 3.2 pC at fast, 0 C, 3.6 V and 5.8 pC
+   at slow, 85 C, 3.6 V, against 0.06 pC at tt, slow and fast. Cause: the incoming high side's
+   turn-on delay came from the shifter's limiter PMOS with its gate at ground, whose current
+   followed its own V_GS, so the delay was 25 ns at fast and 0 C and 45 ns at slow and 85 C, while
+   the outgoing side took 55 to 85 ns to turn off. Fix: the limiter's gate sits at vbd, a 0.3u x
+   12u PMOS diode on vgh carrying 0.5 uA copied from I_ref, so its current no longer follows the
+   process or the temperature. The outgoing side is now off 38 to 87 ns after the command and the
+   incoming one starts 100 to 147 ns after it, a gap of 45 to 77 ns, and the double layer loses
+   0.05 to 0.08 pC at the five conditions.
 
 ## Supply current (pulse, row supply_current)
 
@@ -273,6 +283,53 @@ simulations at the corner named.
 4. The n-DAC's two tie rails reached the vss trunk through separate single-via stacks with the
    trunk between them, so its rows returned through different resistances. No figure showed it.
    Fix: the rails are 1.5 um of Metal1 and join at the left before the one stack to the trunk.
+
+## HV pairs over the whole legal range (bench rails, rows stress_hv_vmax)
+
+1. With slow devices at 85 C and VDD 3.6 V, an idle channel held vgh at 3.02 V and vf at 3.13 V, and
+   the start-up bench at m = n = 1 read 3.128 V (`signoff sim signoff/junstim.toml startup --corner
+   slow --at temp=85 --at vdd=3.6 --at vddl=1.32 --at mcode=1 --at ncode=1`, worst V_DS of Z_m's
+   follower supply switch). The bench rails (I_ref mirror, gate rails and regulator, channel idle)
+   read vgh 2.47 to 3.02 V, vf 2.52 to 3.13 V and V_stack 2.10 to 2.49 V over tt, slow and fast, 0
+   and 85 C, VDD 3.0 and 3.6 V and VDDL 1.08 and 1.32 V. Cause: the vgh shunt was one long NMOS
+   diode (two 0.3u x 60u fingers at 1 uA) deep in strong inversion, whose V_GS rose 0.3 V from 0 to
+   85 C at slow, not near its zero-TC point as its comment said; the V_stack diode (0.45u x 16u)
+   likewise rose 0.2 V. No corner paired slow devices with 3.6 V. Fix: vgh is an NMOS diode under a
+   PMOS diode, both 1u x 10u fingers at 1 uA, and V_stack two 2u x 5u PMOS diodes, each in its own
+   well, all near their zero-TC points (diode sweeps at tt, ss and ff, 0, 27 and 85 C). The same
+   conditions then read vgh 2.44 to 2.75 V, vf 2.52 to 2.86 V and V_stack 2.00 to 2.30 V, and the
+   start-up case above read 2.852 V.
+2. With 10 mismatch samples at slow, 85 C, 3.6 V and 1.32 V, the bench rails read sigma 22 mV on
+   vgh, 25 mV on vf and 23 mV on V_stack. Cause: the rails move 5 to 8 mV per 1 % of their bias
+   current, and the bias came through small mirrors (a 0.5u x 8u LV NMOS diode, 2u x 4u HV copies)
+   with several percent of current mismatch; larger diode fingers changed nothing. Fix: the ib_rail
+   reference and its copies in the I_ref mirror are 1u x 32u and 4u x 32u, and the rail mirrors
+   4u x 16u and 8u x 16u: sigma 7 mV on vgh, 10 mV on vf and 8 mV on V_stack.
+3. The HV rows took their pairs from the 10 nF pulse benches at trim 16, so the largest double layer
+   they saw was 0.526 V, while a die at the +4 % limit of the full-scale row with a 0.98 MHz clock
+   leaves 0.557 V. Fix: the stress bench runs trim code 20 at 0.98 MHz with the double layer and
+   the phase widths scaled tenfold down (1 nF, 5 clocks), which leaves 0.558 V, and the discharge
+   bench starts DIS with 0.56 V.
+
+## Net charge (pulse and excursion, rows net_charge and excursion_net_charge)
+
+1. The net charge had grown to 1.66 pC at tt and 2.1 pC at fast (10 kOhm + 10 nF, full scale),
+   against 0.53 pC in the first cut. Splitting the pulse bench's electrode current into windows at
+   tt showed where: the edge windows differed by 0.17 and 0.15 pC between the phases, but the
+   settled currents differed by 26 nA (105.079 against 105.053 uA), 1.3 pC over 50 us. The current
+   rose 0.08 % through the first phase and 0.24 % through the second, following vf, which rose 45
+   and 64 mV as vgh recovered from its dips at each low-side turn-on (70 to 90 mV, recovering over
+   tens of microseconds). The regulator held vf to vgh, so vf took the dips. Fix: the regulator
+   refers to vq, a copy of the vgh shunt that carries no switching load, in vf_reg itself, biased by
+   its own 1 uA copy of I_ref. The pulse bench at tt then read 0.15 pC (0.0029 %).
+2. At 1 kOhm with fast devices at 0 C and 3.6 V the excursion bench read 24.5 nA of off-switch
+   current against 10 nA, decaying from 58 nA to 6 nA through the second phase. Cause: not the off
+   switches but impact ionization in the sink-side low switch, which works as a cascode with up to
+   2.4 V across it while its electrode is above VDD (PSP's iavl, 61 nA at 105 uA and V_DS 2.4 V in a
+   single-device run at ff, 0 C). That current flows from the electrode to the substrate and adds
+   about 1 pC to the second phase at 1 kOhm; at 10 kOhm the electrode sits 1 V lower and it
+   vanishes. Fix of the measurement: the bench reads the low switches' iavl and takes it out of the
+   off-switch current, printing it apart (isub_pc). The charge itself stays in the net-charge rows.
 
 ## Bench failures
 
