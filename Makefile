@@ -2,11 +2,11 @@
 
 CONFIG := signoff/junstim.toml
 
-.PHONY: all build layout layout_png logic pytest pulse trim crossings hvrange flow linearity lowcode signoff test clean
+.PHONY: all build layout layout_png logic pytest pulse trim crossings hvrange polarity flow linearity lowcode signoff test clean
 
 all: build
 
-HV_BENCHES := stress
+HV_BENCHES := stress powerup
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim
@@ -56,6 +56,10 @@ crossings: build
 # The stress bench at 40 conditions, about two CPU hours, so CI leaves it out.
 hvrange: build
 	python3 tools/hv_range.py
+
+# Both polarities of the pulse and excursion benches at three corners, about an hour.
+polarity: build
+	python3 tools/polarity.py
 
 flow:
 	flow/run.sh

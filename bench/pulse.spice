@@ -100,8 +100,13 @@ if t_arm > 0 and t_end > 0 and t_r1 > 0 and t_f1 > 0 and t_r2 > 0 and t_f2 > 0 a
   meas tran q1 integ iel from=$&t_a to=$&t_mid
   meas tran q2 integ iel from=$&t_mid to=$&t_b
   meas tran vc_sd find vc at=$&t_b
+  * the cathodic phase carries current from ret through the load into stim
   let q_cath_nc = q1*1e9
   let q_anod_nc = -q2*1e9
+  if q1 < 0
+    let q_cath_nc = q2*1e9
+    let q_anod_nc = -q1*1e9
+  end
   let q_nom_nc = v(qnom)[0]
   let e1 = abs(q_cath_nc/q_nom_nc - 1)*100
   let e2 = abs(q_anod_nc/q_nom_nc - 1)*100

@@ -1,9 +1,7 @@
-* HV stress through power-up, both polarities and a cut second phase
+* HV stress through both polarities and a cut second phase
 
-.include $ROOT/analog/junstim.spice
 .include $ROOT/analog/isink.spice
 .include $ROOT/analog/core.spice
-.include $ROOT/analog/ctrl_buffers.spice
 .include $ROOT/analog/switch_array.spice
 .include $ROOT/build/hv_save_stress.spice
 
@@ -14,10 +12,10 @@
 
 * Clock period of the slowest legal clock, 0.98 MHz. The first pulse starts at ta, the second at
 * tb.
-.param tclk=1.0204u ta=170u tb={ta+36*tclk}
+.param tclk=1.0204u ta=70u tb={ta+36*tclk}
 
-* VDDL and the reference first, then VDD from zero over 100 us, the datasheet's power-up
-Vdd vdd 0 PWL(0 0 10u 0 110u {vdd})
+* supplies ramp up from zero over 2 us; the power-up ramp has its own bench
+Vdd vdd 0 PWL(0 0 2u {vdd})
 Vddl vddl 0 PWL(0 0 2u {vddl})
 
 * reference, 1 uA drawn out of the pin
@@ -78,8 +76,8 @@ Rls2 ls2_s ls2 1k
 Rsd sd_s sd 1k
 Rdu du_s dump 1k
 
-Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
-+ vdd vddl 0 junstim
+Xsrc iref t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 sink ib_rail vgh vdd vddl 0 isink
+Xsw sink stim ret hs1 hs2 ls1 ls2 sd dump ib_rail vgh vdd vddl 0 switch_array
 
 * electrode, current measured in series
 Vel ret rl 0
@@ -88,24 +86,25 @@ Cdl dl stim 1n
 * faradaic leak of the electrode, which also gives stim a DC path
 Rf dl stim 10G
 
+.options trtol=1
 .control
 set num_threads=1
 set filetype=binary
 * end 30 clocks after the second pulse starts
-let tend = 170u + 66*1.0204u
+let tend = 70u + 66*1.0204u
 tran 50n $&tend 0 200n uic
 write hv.raw
 
-* electrode extremes from the end of the power-up ramp
+* electrode extremes from 60 us, once the rails have settled
 let vc = v(dl) - v(stim)
 let vhigh1 = v(stim) - v(vdd)
 let vhigh2 = v(ret) - v(vdd)
-meas tran peak1 max vhigh1 from=110u to=$&tend
-meas tran peak2 max vhigh2 from=110u to=$&tend
-meas tran low1 min v(stim) from=110u to=$&tend
-meas tran low2 min v(ret) from=110u to=$&tend
-meas tran vc_peak max vc from=110u to=$&tend
-meas tran vc_low min vc from=110u to=$&tend
+meas tran peak1 max vhigh1 from=60u to=$&tend
+meas tran peak2 max vhigh2 from=60u to=$&tend
+meas tran low1 min v(stim) from=60u to=$&tend
+meas tran low2 min v(ret) from=60u to=$&tend
+meas tran vc_peak max vc from=60u to=$&tend
+meas tran vc_low min vc from=60u to=$&tend
 let v_peak = peak1
 if peak2 > peak1
   let v_peak = peak2

@@ -27,12 +27,17 @@ output M2, and the error-current amplifier Z_m sets M1's current, so the output 
                                                        | d2
                                        guard Mc (gate at vcas) --> sink --> switch_array --> stim, ret
 
-  VDD --> vf_reg (pass mirror, referred to the bridge's vgh) --> vf for the fold, A_v, Z_m and the guard
+  VDD --> vf_reg (pass mirror, referred to vq, a quiet copy of vgh) --> vf for the fold, A_v, Z_m, guard
 ```
 
-The current path runs from vf, a supply that a small regulator holds near the bridge's vgh rail
-(2.5 to 2.9 V over the corners and loads) in every state. No HV device of the current path then sees
-more than vf, although VDD reaches 3.6 V, and vf does not step when the channel is enabled. N_ref is
+The current path runs from vf, a supply that a small regulator holds near vq in every state. vq is
+a copy of the diode stack that sets the bridge's gate rail vgh but carries no switching load, so vf
+does not follow vgh's dips when a low side turns on. vf lies between 2.52 and 2.86 V over every
+process corner, temperature and supply end (bench rails). No HV device of the current path then
+sees more than vf, although VDD reaches 3.6 V, and vf does not step when the channel is enabled.
+The gate rails come from diode stacks that sit near their zero-TC points at 1 uA: vgh is an NMOS
+diode under a PMOS diode (2.44 to 2.75 V), and vgl lies two PMOS diodes below VDD (2.00 to 2.30 V),
+so an electrode lifted 0.56 V above VDD leaves every electrode-domain shifter under 3.0 V. N_ref is
 two unit devices, so each n-DAC unit and the fold diode carry half the current, and the fold output
 is two units, so M1 still carries n·I_t. While `en` is low, y is tied to vref and the Z_m output and
 g are held low, so the loops start next to their operating point.
