@@ -6,7 +6,8 @@ module junstim_model #(
     parameter string PARAMETER_FILE = "",
     parameter real   STEP_NS = 10.0,
     parameter real   R_LOAD = 10.0e3,
-    parameter real   C_DL = 10.0e-9
+    parameter real   C_DL = 10.0e-9,
+    parameter real   V_REST = 1.5
 ) (
     input  real        vdd,
     input  real        iref,
@@ -32,7 +33,7 @@ module junstim_model #(
     localparam int TRIM_NOMINAL = 16;
 
     // Block parameters, read from PARAMETER_FILE
-    localparam int REQUIRED = 19;
+    localparam int REQUIRED = 22;
     real unit_gain;
     real n_offset;
     real n_weight [4];
@@ -45,9 +46,9 @@ module junstim_model #(
     real tau_off;
 
     // Bridge and electrode
-    real r_high = 150.0;
-    real r_low = 40.0;
-    real r_sd = 400.0;
+    real r_high;
+    real r_low;
+    real r_sd;
     real r_load = R_LOAD;
     real c_dl = C_DL;
 
@@ -256,9 +257,10 @@ module junstim_model #(
             resistance = r_high + r_load + r_low;
             head = vdd - sign * v_dl;
 
-            // Programmed current, with the compliance of the path
+            // Programmed current, with the compliance of the path. With no low side on, the
+            // sink is taken as held at V_REST, which lets a static bench set its voltage.
             if (en && phase)
-                target = sign == 0 ? sink_law(programmed(iref, trim, nsw, msw), V_CHAR)
+                target = sign == 0 ? sink_law(programmed(iref, trim, nsw, msw), V_REST)
                     : path_current(programmed(iref, trim, nsw, msw), head, resistance);
             else
                 target = 0.0;
@@ -267,7 +269,7 @@ module junstim_model #(
             settled += (target - settled)
                 * (1.0 - $exp(-step_s / (target > settled ? tau_on : tau_off)));
             i_sink = settled;
-            v_sink = sign == 0 ? V_CHAR : head - settled * resistance;
+            v_sink = sign == 0 ? V_REST : head - settled * resistance;
 
             // Electrode current: the sink through the bridge, or SD's discharge
             if (sign != 0) i_stim = sign * settled;

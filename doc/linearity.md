@@ -6,9 +6,9 @@ The figures come from the model, not from a transistor sweep. At each corner the
 
 | corner | product INL, LSB | product DNL, LSB | n-DAC DNL, LSB | n-DAC INL, LSB | m-DAC DNL, LSB | m-DAC INL, LSB | full scale, uA | trim code 0 | trim code 31 | trim step, % |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.010 | 0.013 | 0.0019 | 0.0009 | 0.0000 | 0.0000 | 105.12 | -15.99 % | +14.99 % | 0.999 to 0.999 |
-| slow | 0.008 | 0.012 | 0.0017 | 0.0008 | 0.0000 | 0.0000 | 104.75 | -15.99 % | +15.00 % | 0.998 to 1.000 |
-| fast | 0.080 | 0.068 | 0.0026 | 0.0013 | 0.0000 | 0.0000 | 104.92 | -15.98 % | +14.91 % | 0.976 to 1.074 |
+| tt | 0.010 | 0.012 | 0.0014 | 0.0009 | 0.0000 | 0.0000 | 105.16 | -15.99 % | +14.99 % | 0.998 to 0.999 |
+| slow | 0.008 | 0.010 | 0.0011 | 0.0008 | 0.0000 | 0.0000 | 104.78 | -15.99 % | +15.00 % | 0.997 to 1.000 |
+| fast | 0.080 | 0.067 | 0.0030 | 0.0015 | 0.0000 | 0.0000 | 104.92 | -15.98 % | +14.91 % | 0.976 to 1.074 |
 
 Product INL is taken against the line through zero and the full-scale product, so it holds the leakage offset of the switched-off units, which weighs most at low codes. Product DNL is taken between every pair of settings whose products differ by the smallest step. The trim columns give the full-scale gain at codes 0 and 31 against code 16, and the smallest and largest step between neighbouring codes.
 
