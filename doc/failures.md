@@ -206,7 +206,7 @@ simulations at the corner named.
    the sequencer's reset pattern on the bridge, and reads 2.89 V at fast with ramps of 50, 100 and
    200 us, and 2.76 V at tt and 2.74 V at slow with 100 us (extracted, all pairs from 0 us).
 
-## Real-number model (bench model, row model_agreement)
+## Real-number model (bench model, rows model_agreement and model_agreement_law)
 
 1. The first model bench ran each DAC code as its own operating point, and each needed ngspice's
    transient fallback (about 20 s) because Newton does not converge from the previous code: 7
@@ -227,6 +227,46 @@ simulations at the corner named.
 3. The tests of the model bench's measurement code (tests/test_model.py) found that the compliance
    knee came out one sweep step low and that a bit 0 with almost no current above the offset gave
    weights near 1e17 instead of an error. Both are fixed and the tests now pass.
+4. The agreement row judged one point, full scale at trim 16 with the sink at 1.5 V, where the trim
+   and output-resistance terms vanish, and the model held fixed switch resistances (150, 40 and
+   400 Ohm). Fix: the bench also compares full scale at trim 0 and 31, the sink at 0.3 and 1.0 V
+   and the charge of one full-scale phase through the bridge, and measures the switch resistances.
+   Trim bit 4 had been measured by toggling it from code 16, which gives code 0, so its step is now
+   taken between codes 4 and 20 and code 0 stays out of the fit.
+5. With the new trim codes in the walk, the slow run read full scale 0.19 % high (0.013 % in the CI
+   run before). Cause: the step from n = 15 straight to n = 1 stops the current for about 8 us at
+   slow, and bit 0 was still rising when its 15 us segment ended, 0.12 % below the value it reaches
+   when the bits run down. The code before the step (0 before, 31 now) decided how far. Fix: the
+   n-DAC bits run down from bit 3, which leaves every segment within 50 ppm over its last 3 us.
+   The tt run moved from 0.007 to 0.047 %, because bits 0 to 2 now settle from above.
+6. The operating point of the current sink with the bridge and its gate rails never converged:
+   gmin and source stepping failed with en high or low, phase high or low, and with every node
+   started from separately converged halves, and ngspice's transient fallback took 60 to 100 s.
+   Starting from a 2 us supply ramp instead stopped at slow 16 us in with a time step too small on
+   iref (the startup and settle decks met the same), and 40 us of IDLE left the phase charge 0.07 %
+   low while vgh was still 80 mV short. Fix: the phase deck raises VDDL first and VDD over 100 us,
+   as the datasheet requires, starts ARM at 130 us and limits the time step to 100 ns. A 200 ns
+   step stopped at tt on the ARM edge. The charge then reads 5.2551 nC at tt, against 5.2552 nC
+   from a deck that reached its operating point through the fallback.
+7. The bridge copies that give the switch resistances did not converge at DC in their test
+   patterns (slow, and tt for some element orders), and a supply ramp stopped at slow and fast
+   with a time step too small on the rail bias. Fix: both copies start from the operating point of
+   IDLE with the bridge bench's tolerances and move to their patterns 1 us later. Note that the
+   high side's on-state gate settles slowly: held from a 2 us supply ramp, HS2 read 134 Ohm at tt
+   after 100 us and 133 Ohm after 400 us, against 121 Ohm from IDLE's operating point.
+8. The model's testbench hung when the phase schedule began at 0 ns, because it then waited a
+   negative delay. Fix: an event at or before the present time applies at once, and the tests run
+   the testbench on a schedule that begins at 0 ns.
+9. The two DC sweeps took 33 s, mostly for the operating point at 0 V, which needs ngspice's
+   transient fallback, while a sweep that starts below about 0.3 V needs it too. Fix: one sweep
+   from 2.5 V down to 0.02 V in 20 mV steps (9 s) gives lambda, V_sat and both compared sink
+   voltages. With the phase deck the bench takes 130 to 160 s of CPU a corner (up to 180 s on a
+   loaded machine), against about 120 s before.
+10. The three corners of `make linearity` compiled and ran the model in one folder under one
+    binary name, so one run could load a binary that another was still writing. Running the
+    three table commands side by side stopped one of them with a syntax error from vvp, while an
+    older table of that corner was still in place for the record to read. Fix: the binary and its
+    log are named after the parameter file.
 
 ## Charge limit against a fast load (logic bench, rows logic_bench)
 
