@@ -625,3 +625,18 @@ def test_model_without_switch_resistance_fails(tmp_path):
                               if not line.startswith("r_sd")) + "\n")
     with pytest.raises(trim.MeasurementError):
         model.run_model(tmp_path, path)
+
+
+def test_point_figures_name_each_point_apart():
+    names = [model.point_figure("full_scale"), model.point_figure("phase"),
+             model.point_figure("trim", 0), model.point_figure("trim", 31),
+             model.point_figure("sink", 0.3), model.point_figure("sink", 1.0)]
+    assert names == ["fs_agree_pct", "agree_phase_pct", "agree_trim_0_pct", "agree_trim_31_pct",
+                     "agree_sink_300mv_pct", "agree_sink_1000mv_pct"]
+    for name in names:
+        assert trim.FIGURE.match(f"{name} = 0.05")
+
+
+def test_point_figure_unknown_kind_fails():
+    with pytest.raises(ValueError):
+        model.point_figure("supply")

@@ -514,6 +514,19 @@ def worst_agreement(points):
     return worst[1], worst[0]
 
 
+def point_figure(kind, value=None):
+    """The figure name of a compared point: agree_trim_0_pct, agree_sink_300mv_pct and the like."""
+    if kind == "full_scale":
+        return "fs_agree_pct"
+    if kind == "phase":
+        return "agree_phase_pct"
+    if kind == "trim":
+        return f"agree_trim_{value}_pct"
+    if kind == "sink":
+        return f"agree_sink_{round(value * 1000)}mv_pct"
+    raise ValueError(f"no compared point of kind {kind}")
+
+
 def phase_charge(samples, start, end):
     """Charge of (time, current) samples from start to end, trapezoidal, with the current
     interpolated at both ends."""
@@ -689,6 +702,9 @@ def bench():
         (f"full scale, sink {low} V", model_ua["sink_low"], sink_transistors[low]),
         (f"full scale, sink {high} V", model_ua["sink_high"], sink_transistors[high]),
     ]
+    figures = [point_figure("full_scale"), point_figure("trim", lowest),
+               point_figure("trim", highest), point_figure("sink", low),
+               point_figure("sink", high), point_figure("phase")]
     print(f"fit points: trim codes {sorted(fitted_trims())} at full scale, the DAC bits, "
           f"sink {ROUT_SINKS[0]} and {ROUT_SINKS[1]} V for lambda, below {low} V for v_sat, "
           "the phase step into the held sink for tau", flush=True)
@@ -707,7 +723,8 @@ def bench():
     print(f"worst agreement: {worst_name}", flush=True)
 
     # Figures
-    print(f"fs_agree_pct = {agreement_pct(model_ua['full_scale'], current['full_scale']):.4f}")
+    for figure, (_, model_value, transistor_value) in zip(figures, points):
+        print(f"{figure} = {agreement_pct(model_value, transistor_value):.4f}")
     print(f"worst_agree_pct = {worst:.4f}")
     for name in ("dnl_n_lsb", "dnl_m_lsb", "inl_n_lsb", "inl_m_lsb"):
         print(f"{name} = {trim.read_figure(output, name):.4f}")

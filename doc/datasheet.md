@@ -347,8 +347,9 @@ them:
 | SD | 304 Ohm | 399 Ohm | 273 Ohm |
 
 The high side's gate settles slowly in its on state, so a high side that has been on only since
-a fast power-up reads about 10 % more. The bench takes 130 to 160 s of CPU a corner, and up to
-180 s on a loaded machine.
+a fast power-up reads about 10 % more. The bench prints each compared point as a figure
+(agree_trim_0_pct and the like) beside fs_agree_pct and worst_agree_pct. It takes 130 to 160 s
+of CPU a corner, and up to 200 s on a machine running more simulations than it has cores.
 
 ## Area
 

@@ -260,8 +260,8 @@ simulations at the corner named.
 9. The two DC sweeps took 33 s, mostly for the operating point at 0 V, which needs ngspice's
    transient fallback, while a sweep that starts below about 0.3 V needs it too. Fix: one sweep
    from 2.5 V down to 0.02 V in 20 mV steps (9 s) gives lambda, V_sat and both compared sink
-   voltages. With the phase deck the bench takes 130 to 160 s of CPU a corner (up to 180 s on a
-   loaded machine), against about 120 s before.
+   voltages. With the phase deck the bench takes 130 to 160 s of CPU a corner (up to 200 s on an
+   oversubscribed machine), against about 120 s before.
 10. The three corners of `make linearity` compiled and ran the model in one folder under one
     binary name, so one run could load a binary that another was still writing. Running the
     three table commands side by side stopped one of them with a syntax error from vvp, while an
