@@ -1,4 +1,4 @@
-* HV stress through both polarities and a cut second phase
+* HV stress through both polarities, the swap and a cut second phase
 
 .include $ROOT/analog/isink.spice
 .include $ROOT/analog/core.spice
@@ -12,7 +12,7 @@
 
 * Clock period of the slowest legal clock, 0.98 MHz. The first pulse starts at ta, the second at
 * tb.
-.param tclk=1.0204u ta=70u tb={ta+36*tclk}
+.param tclk=1.0204u ta=70u tb={ta+30*tclk}
 
 * supplies ramp up from zero over 2 us; the power-up ramp has its own bench
 Vdd vdd 0 PWL(0 0 2u {vdd})
@@ -36,32 +36,32 @@ Rn1 n1 vddl 1k
 Rn2 n2 vddl 1k
 Rn3 n3 vddl 1k
 
-* The sequencer's outputs for ARM (16 clocks), 5-clock phases, a 2-clock interphase and a 5-clock
-* DIS, bridge edges half a clock from the phase edges, 2 ns edges through 1 kOhm. Pulse a is
-* cathodic-first and whole. Pulse b is anodic-first with its second phase cut at its start, as a
-* fault or a reset at that instant cuts it, which leaves the whole first phase on the double
-* layer in DIS with stim lifted above VDD.
-Ven en_s 0 PWL(0 0 {ta} 0 {ta+2n} {vddl} {ta+28*tclk} {vddl} {ta+28*tclk+2n} 0
+* The sequencer's outputs for ARM (16 clocks), a 5-clock first phase and a 2-clock interphase,
+* bridge edges half a clock from the phase edges, 2 ns edges through 1 kOhm. Each pulse is cut at
+* the start of its second phase, as a fault or a reset at that instant cuts it: the bridge has
+* swapped, so the electrode that the second phase would sink from sits a whole phase above VDD,
+* and SD then closes on it. Pulse a is cathodic-first, pulse b anodic-first. The second phase
+* with current lifts no pair higher (both polarities in the excursion bench).
+Ven en_s 0 PWL(0 0 {ta} 0 {ta+2n} {vddl} {ta+23.5*tclk} {vddl} {ta+23.5*tclk+2n} 0
 + {tb} 0 {tb+2n} {vddl} {tb+23.5*tclk} {vddl} {tb+23.5*tclk+2n} 0)
 Vph ph_s 0 PWL(0 0 {ta+16*tclk} 0 {ta+16*tclk+2n} {vddl} {ta+21*tclk} {vddl} {ta+21*tclk+2n} 0
-+ {ta+23*tclk} 0 {ta+23*tclk+2n} {vddl} {ta+28*tclk} {vddl} {ta+28*tclk+2n} 0
 + {tb+16*tclk} 0 {tb+16*tclk+2n} {vddl} {tb+21*tclk} {vddl} {tb+21*tclk+2n} 0)
 Vhs1 hs1_s 0 PWL(0 0 2u {vddl} {ta+0.5*tclk} {vddl} {ta+0.5*tclk+2n} 0
 + {ta+22.5*tclk} 0 {ta+22.5*tclk+2n} {vddl}
 + {tb+22.5*tclk} {vddl} {tb+22.5*tclk+2n} 0 {tb+27.5*tclk} 0 {tb+27.5*tclk+2n} {vddl})
 Vhs2 hs2_s 0 PWL(0 0 2u {vddl} {ta+22.5*tclk} {vddl} {ta+22.5*tclk+2n} 0
-+ {ta+32.5*tclk} 0 {ta+32.5*tclk+2n} {vddl}
++ {ta+27.5*tclk} 0 {ta+27.5*tclk+2n} {vddl}
 + {tb+0.5*tclk} {vddl} {tb+0.5*tclk+2n} 0 {tb+22.5*tclk} 0 {tb+22.5*tclk+2n} {vddl})
 Vls1 ls1_s 0 PWL(0 0 {ta+15.5*tclk} 0 {ta+15.5*tclk+2n} {vddl} {ta+21.5*tclk} {vddl} {ta+21.5*tclk+2n} 0
 + {tb+22.5*tclk} 0 {tb+22.5*tclk+2n} {vddl} {tb+23.5*tclk} {vddl} {tb+23.5*tclk+2n} 0)
-Vls2 ls2_s 0 PWL(0 0 {ta+22.5*tclk} 0 {ta+22.5*tclk+2n} {vddl} {ta+28.5*tclk} {vddl} {ta+28.5*tclk+2n} 0
+Vls2 ls2_s 0 PWL(0 0 {ta+22.5*tclk} 0 {ta+22.5*tclk+2n} {vddl} {ta+23.5*tclk} {vddl} {ta+23.5*tclk+2n} 0
 + {tb+15.5*tclk} 0 {tb+15.5*tclk+2n} {vddl} {tb+21.5*tclk} {vddl} {tb+21.5*tclk+2n} 0)
 Vsd sd_s 0 PWL(0 0 2u {vddl} {ta+0.5*tclk} {vddl} {ta+0.5*tclk+2n} 0
-+ {ta+28.5*tclk} 0 {ta+28.5*tclk+2n} {vddl}
++ {ta+23.5*tclk} 0 {ta+23.5*tclk+2n} {vddl}
 + {tb+0.5*tclk} {vddl} {tb+0.5*tclk+2n} 0 {tb+23.5*tclk} 0 {tb+23.5*tclk+2n} {vddl})
 Vdu du_s 0 PWL(0 0 2u {vddl} {ta+15.5*tclk} {vddl} {ta+15.5*tclk+2n} 0 {ta+21.5*tclk} 0
-+ {ta+21.5*tclk+2n} {vddl} {ta+22.5*tclk} {vddl} {ta+22.5*tclk+2n} 0 {ta+28.5*tclk} 0
-+ {ta+28.5*tclk+2n} {vddl}
++ {ta+21.5*tclk+2n} {vddl} {ta+22.5*tclk} {vddl} {ta+22.5*tclk+2n} 0 {ta+23.5*tclk} 0
++ {ta+23.5*tclk+2n} {vddl}
 + {tb+15.5*tclk} {vddl} {tb+15.5*tclk+2n} 0 {tb+21.5*tclk} 0 {tb+21.5*tclk+2n} {vddl}
 + {tb+22.5*tclk} {vddl} {tb+22.5*tclk+2n} 0 {tb+23.5*tclk} 0 {tb+23.5*tclk+2n} {vddl})
 Ren en_s en 1k
@@ -91,7 +91,7 @@ Rf dl stim 10G
 set num_threads=1
 set filetype=binary
 * end 30 clocks after the second pulse starts
-let tend = 70u + 66*1.0204u
+let tend = 70u + 60*1.0204u
 tran 50n $&tend 0 200n uic
 write hv.raw
 

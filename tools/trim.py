@@ -141,7 +141,8 @@ def deck(code, header, netlist, temp=None, vdd=None, vddl=None, guess=None, sett
     starts near the answer. With settle the guess is the initial state of a short transient at
     the deck's own conditions, and the current is the mean of its last 2 us: from 27 C and 3.3 V,
     Newton alone failed at 0 C and 3.6 V and fell back on a transient operating point from zero,
-    about ten times longer.
+    about ten times longer. After 20 us the mean lies within 0.002 % of the operating point
+    (0.5 % after 10 us, tt at 0 C, 3.6 V and 1.08 V).
     """
     lines = [
         "* full-scale current at one trim code",
