@@ -58,3 +58,15 @@ def test_table_puts_the_worst_first_in_either_order(order):
             for index, value in enumerate(order)]
     lines = hv_range.table(runs).splitlines()
     assert "2.9500" in lines[2] and "2.8000" in lines[3]
+
+
+def test_read_run_without_extra_figures(tmp_path):
+    run = hv_range.read_run(make_run(tmp_path, "fast_temp_0_vdd_3.6_vddl_1.32", run_log=""), ())
+    assert run["hv_vmax"] == 2.7495 and "v_peak" not in run
+
+
+def test_table_without_extra_columns():
+    runs = [("fast", {"hv_vmax": 2.8, "temp": 0.0, "vdd": 3.6, "vddl": 1.32, "pair": "vds",
+                      "device": "x1"})]
+    lines = hv_range.table(runs, ()).splitlines()
+    assert lines[0].count("|") == 7 and "2.8000" in lines[2]
