@@ -6,7 +6,7 @@ CONFIG := signoff/junstim.toml
 
 all: build
 
-HV_BENCHES := pulse excursion discharge startup powerup bridge bridge_dis
+HV_BENCHES := pulse excursion discharge startup powerup cutoff bridge bridge_dis
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim

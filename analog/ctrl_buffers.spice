@@ -36,3 +36,16 @@ Cw_ms0 ms0_b vss 20f
 Cw_ms1 ms1_b vss 20f
 Cw_ms2 ms2_b vss 20f
 .ends ctrl_buffers
+
+* Watchdog interface buffers
+
+.subckt watchdog_buffers tick busy rst_n tick_b busy_b rst_n_b vddl vss
+Xtick tick_b tick vddl vss sg13g2_buf_1
+Xbusy busy_b busy vddl vss sg13g2_buf_1
+Xrst rst_n_b rst_n vddl vss sg13g2_buf_1
+
+* wire estimates, logic to the watchdog
+Cw_tick tick_b vss 10f
+Cw_busy busy_b vss 10f
+Cw_rst rst_n_b vss 10f
+.ends watchdog_buffers

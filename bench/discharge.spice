@@ -45,8 +45,13 @@ Vsd sd_s 0 PWL(0 0 150u 0 150.002u {vddl})
 Rsd sd_s sd 1k
 Rdump dump vddl 1k
 
+* watchdog idle, busy low
+Rtick tick 0 1k
+Rbusy busy 0 1k
+Rrst rst_n vddl 1k
+
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
-+ vdd vddl 0 junstim
++ tick busy rst_n fault vdd vddl 0 junstim
 
 * electrode, 0.5 V left on the double layer, which lifts the free electrode above VDD
 Rl stim dl 10k

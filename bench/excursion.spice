@@ -8,7 +8,7 @@
 .include $ROOT/build/hv_save_excursion.spice
 
 * vectors the measurements use, beside every HV device net
-.save v(phase) v(sd) v(mid) v(pol) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vamp)
+.save v(phase) v(sd) v(mid) v(pol) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vamp) v(fault)
 
 .param rload=1000 anodic=0
 
@@ -49,8 +49,8 @@ Rrst rst_s rst_n 1k
 Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
 Rstart start_s start 1k
 
-Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd
-+ dump vddl 0 sequencer_cosim
+Xseq clk d_fast rst_n start fault busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2
++ sd dump tick vddl 0 sequencer_cosim
 + anodic_first={anodic} mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 * the channel as in junstim, with the sink current measured between the guard and the bridge
@@ -61,7 +61,10 @@ Xsink iref t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_
 + vgh vdd vddl 0 isink
 Vamp sink sinks 0
 Xsw sink stim ret hs1_b hs2_b ls1_b ls2_b sd_b dump_b ib_rail vgh vdd vddl 0 switch_array
+Xwbuf tick busy rst_n tick_b busy_b rst_n_b vddl 0 watchdog_buffers
+Xwd iref tick_b busy_b rst_n_b fault vddl 0 watchdog
 Cw_sink sink 0 40f
+Cw_fault fault 0 30f
 
 * electrode, current measured in series
 Vel ret rl 0
@@ -88,6 +91,14 @@ let vover = vtop - v(vdd)
 let ileak = abs(iel) - isk
 let vhigh1 = v(stim) - v(vdd)
 let vhigh2 = v(ret) - v(vdd)
+
+* A legal pulse must never trip the watchdog
+meas tran fault_max max v(fault) from=3u to=450u
+let fault = 0
+if fault_max > v(mid)[0]
+  let fault = 1
+end
+print fault
 
 foreach name t_r1 t_f1 t_r2 t_f2 t_sd t_low
   let $name = -1

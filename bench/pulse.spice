@@ -10,6 +10,7 @@
 
 * vectors the measurements use, beside every HV device net
 .save v(qnom) v(busy) v(phase) v(sd) v(mid) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
+.save v(fault)
 
 .param rload=10000 anodic=0 mcode=7 ncode=15
 
@@ -49,12 +50,12 @@ Rrst rst_s rst_n 1k
 Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
 Rstart start_s start 1k
 
-Xseq clk d_fast rst_n start busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2 sd
-+ dump vddl 0 sequencer_cosim
+Xseq clk d_fast rst_n start fault busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2
++ sd dump tick vddl 0 sequencer_cosim
 + anodic_first={anodic} mcode={mcode} ncode={ncode} t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
-+ vdd vddl 0 junstim
++ tick busy rst_n fault vdd vddl 0 junstim
 
 * nominal phase charge in nC, read by the measurements
 Vqnom qnom 0 {mcode*ncode*0.05}
@@ -79,6 +80,14 @@ let velmin = v(stim)
 let velmin2 = v(ret)
 let vhigh1 = v(stim) - v(vdd)
 let vhigh2 = v(ret) - v(vdd)
+
+* A legal pulse must never trip the watchdog
+meas tran fault_max max v(fault) from=3u to=450u
+let fault = 0
+if fault_max > v(mid)[0]
+  let fault = 1
+end
+print fault
 
 * phase edges and the start of ARM, from the logic levels
 foreach name t_arm t_r1 t_f1 t_r2 t_f2 t_sd t_end

@@ -3,8 +3,8 @@
 * Sequencer in Icarus, pulse settings as parameters; outputs at VDDL levels for the kit's buffers.
 * The clock is clk, through the input hysteresis, or-ed with the digital clock d_fast. A bench
 * passes long idle stretches with d_fast, because a digital clock forces no analog time steps.
-.subckt sequencer_cosim clk d_fast rst_n start busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1
-+ nsw0 hs1 hs2 ls1 ls2 sd dump vddl vss
+.subckt sequencer_cosim clk d_fast rst_n start fault busy refused en phase msw2 msw1 msw0 nsw3 nsw2
++ nsw1 nsw0 hs1 hs2 ls1 ls2 sd dump tick vddl vss
 + anodic_first=0 mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 * Setting bits as logic levels, MSB first
@@ -51,16 +51,18 @@ vt_dis0 s_t_dis0 0 {vddl*(floor(t_dis/1)-2*floor(t_dis/2))}
 
 * Control inputs with hysteresis: high above 0.7 VDDL, low below 0.3 VDDL. A plain
 * adc_bridge reports X between its thresholds, and Verilog counts 0-X-1 as two rising edges.
-aabove_high [clk rst_n start] [clk_high rst_n_high start_high] above_high
-aabove_low [clk rst_n start] [clk_low rst_n_low start_low] above_low
+aabove_high [clk rst_n start fault] [clk_high rst_n_high start_high fault_high] above_high
+aabove_low [clk rst_n start fault] [clk_low rst_n_low start_low fault_low] above_low
 ainv_clk clk_low clk_under inverter
 ainv_rst_n rst_n_low rst_n_under inverter
 ainv_start start_low start_under inverter
+ainv_fault fault_low fault_under inverter
 apull enable pullup
 alatch_clk clk_high clk_under enable NULL NULL d_clk_pin NULL schmitt
 aclk [d_clk_pin d_fast] d_clk or_gate
 alatch_rst_n rst_n_high rst_n_under enable NULL NULL rst_n_level NULL schmitt
 alatch_start start_high start_under enable NULL NULL d_start NULL schmitt
+alatch_fault fault_high fault_under enable NULL NULL d_fault NULL schmitt
 
 * Pulse rst_n high from 1 to 2 ns. Icarus takes its inputs as 0 at time 0 without an event,
 * so without the falling edge at 2 ns every flop stays X until a clock edge under reset.
@@ -85,13 +87,13 @@ aseq [d_clk d_rst_n d_start d_anodic_first d_ncode3 d_ncode2 d_ncode1 d_ncode0 d
 + d_mcode0 d_t_cath7 d_t_cath6 d_t_cath5 d_t_cath4 d_t_cath3 d_t_cath2 d_t_cath1 d_t_cath0
 + d_t_ip7 d_t_ip6 d_t_ip5 d_t_ip4 d_t_ip3 d_t_ip2 d_t_ip1 d_t_ip0 d_t_anod7 d_t_anod6 d_t_anod5
 + d_t_anod4 d_t_anod3 d_t_anod2 d_t_anod1 d_t_anod0 d_t_dis7 d_t_dis6 d_t_dis5 d_t_dis4 d_t_dis3
-+ d_t_dis2 d_t_dis1 d_t_dis0]
++ d_t_dis2 d_t_dis1 d_t_dis0 d_fault]
 + [q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2 q_nsw1 q_nsw0 q_hs1 q_hs2
-+ q_ls1 q_ls2 q_sd q_dump] sequencer
++ q_ls1 q_ls2 q_sd q_dump q_tick] sequencer
 adac [q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2 q_nsw1 q_nsw0 q_hs1 q_hs2
-+ q_ls1 q_ls2 q_sd q_dump]
++ q_ls1 q_ls2 q_sd q_dump q_tick]
 + [busy refused en phase msw2 msw1 msw0 nsw3 nsw2 nsw1 nsw0 hs1 hs2
-+ ls1 ls2 sd dump] to_analog
++ ls1 ls2 sd dump tick] to_analog
 
 * Set later than the reset input clears, so a step across a whole edge never gives S and R
 * together (the latch would show X for 1 ps)

@@ -17,3 +17,8 @@ set_input_transition 0.2 [all_inputs]
 set_load 0.01 [all_outputs]
 set_input_delay $io_delay -clock clk $inputs
 set_output_delay $io_delay -clock clk [all_outputs]
+
+# The watchdog's fault is asynchronous. It forces the outputs through gates and reaches the
+# state through two flops. Its setup paths keep the input delay above, which bounds the forcing
+# gates, and it has no hold paths.
+set_false_path -hold -from [get_ports fault]

@@ -47,11 +47,11 @@ test: bench
 	@grep -qx 'failures = 0' $(BUILD)/bench.summary
 	@grep -qx 'reset_unknown = 0' $(BUILD)/bench.summary
 
-$(BUILD)/tb_sequencer.vvp: sequencer.sv tb_sequencer.sv tb_stimulus.svh | $(BUILD)
-	$(IVERILOG) -s tb_sequencer -o $@ sequencer.sv tb_sequencer.sv
+$(BUILD)/tb_sequencer.vvp: sequencer.sv tb_sequencer.sv tb_watchdog.sv tb_stimulus.svh | $(BUILD)
+	$(IVERILOG) -s tb_sequencer -o $@ sequencer.sv tb_sequencer.sv tb_watchdog.sv
 
-$(BUILD)/tb_channel.vvp: sequencer.sv tb_channel.sv tb_stimulus.svh $(MODEL) | $(BUILD)
-	$(IVERILOG) -s tb_channel -o $@ sequencer.sv tb_channel.sv $(MODEL)
+$(BUILD)/tb_channel.vvp: sequencer.sv tb_channel.sv tb_watchdog.sv tb_stimulus.svh $(MODEL) | $(BUILD)
+	$(IVERILOG) -s tb_channel -o $@ sequencer.sv tb_channel.sv tb_watchdog.sv $(MODEL)
 
 # Build the sequencer alone for ngspice d_cosim, which takes the only top module
 cosim: $(BUILD)/sequencer.vvp

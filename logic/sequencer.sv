@@ -13,6 +13,7 @@ module sequencer (
     input  logic [7:0] t_ip,
     input  logic [7:0] t_anod,
     input  logic [7:0] t_dis,
+    input  logic       fault,
     output logic       busy,
     output logic       refused,
     output logic       en,
@@ -24,7 +25,8 @@ module sequencer (
     output logic       ls1,
     output logic       ls2,
     output logic       sd,
-    output logic       dump
+    output logic       dump,
+    output logic       tick
 );
 
     localparam int CHARGE_LIMIT = 5250;
@@ -37,7 +39,8 @@ module sequencer (
         FIRST  = 3'd2,
         IP     = 3'd3,
         SECOND = 3'd4,
-        DIS    = 3'd5
+        DIS    = 3'd5,
+        FAULT  = 3'd6
     } state_t;
 
     state_t state;
@@ -46,6 +49,23 @@ module sequencer (
     logic [7:0] remaining;
     logic [7:0] remaining_next;
     logic last;
+
+    // Fault response
+    logic       fault_meta;
+    logic       fault_seen;
+    logic [7:0] elapsed;
+    logic [7:0] elapsed_next;
+    logic [7:0] width_limit;
+    logic       count_error;
+    logic       count_fault;
+    logic       stop;
+    logic       en_reg;
+    logic       phase_reg;
+    logic [2:0] msw_reg;
+    logic       ls1_reg;
+    logic       ls2_reg;
+    logic       sd_reg;
+    logic       dump_reg;
 
     // Pulse settings registered at start
     logic        anodic_reg;
@@ -96,6 +116,23 @@ module sequencer (
 
     assign accept = state == IDLE && start && !refuse;
 
+    // A second counter runs up beside remaining, so their sum is the state's width less one on
+    // every clock. A bit flip in either, or in the width, breaks the sum and is taken as a
+    // fault at the next edge, so a corrupted count can never stretch a phase. Comparing
+    // remaining with the width alone would miss a flip that stays below the width.
+    always_comb begin
+        case (state)
+            ARM:     width_limit = 8'(ARM_CLOCKS - 1);
+            FIRST:   width_limit = t_first_reg - 8'd1;
+            IP:      width_limit = t_ip_reg == 8'd0 ? 8'd0 : t_ip_reg - 8'd1;
+            SECOND:  width_limit = t_second_reg - 8'd1;
+            DIS:     width_limit = t_dis_reg - 8'd1;
+            default: width_limit = 8'd0;
+        endcase
+    end
+
+    assign count_error = {1'b0, remaining} + {1'b0, elapsed} != {1'b0, width_limit};
+
     // Sequence the states
     assign last = remaining == 8'd0;
 
@@ -117,6 +154,7 @@ module sequencer (
     always_comb begin
         state_next = upcoming;
         if (state == IDLE && accept) state_next = ARM;
+        if (fault_seen || count_fault || count_error) state_next = FAULT;
 
         remaining_next = remaining - 8'd1;
         if (state_next != state) begin
@@ -128,9 +166,12 @@ module sequencer (
                 DIS:     remaining_next = t_dis_reg - 8'd1;
                 default: remaining_next = 8'd0;
             endcase
-        end else if (state == IDLE) begin
+        end else if (state == IDLE || state == FAULT) begin
             remaining_next = 8'd0;
         end
+
+        elapsed_next = state_next != state || state == IDLE || state == FAULT
+            ? 8'd0 : elapsed + 8'd1;
     end
 
     // Book each phase at its end and credit the decay while SD is on.
@@ -161,14 +202,19 @@ module sequencer (
         if (!rst_n) begin
             state         <= IDLE;
             remaining     <= 8'd0;
+            elapsed       <= 8'd0;
             charge        <= 22'sd0;
             holdoff_count <= 10'd0;
             holdoff_done  <= 1'b0;
             refused       <= 1'b0;
             busy          <= 1'b0;
-            en            <= 1'b0;
-            phase         <= 1'b0;
-            msw           <= 3'd0;
+            en_reg        <= 1'b0;
+            phase_reg     <= 1'b0;
+            msw_reg       <= 3'd0;
+            tick          <= 1'b0;
+            fault_meta    <= 1'b0;
+            fault_seen    <= 1'b0;
+            count_fault   <= 1'b0;
             anodic_reg    <= 1'b0;
             mcode_reg     <= 3'd0;
             ncode_reg     <= 4'd0;
@@ -181,6 +227,7 @@ module sequencer (
         end else begin
             state     <= state_next;
             remaining <= remaining_next;
+            elapsed   <= elapsed_next;
             charge    <= charge_next;
 
             if (!holdoff_done) begin
@@ -188,11 +235,16 @@ module sequencer (
                 holdoff_done  <= holdoff_count == 10'(HOLDOFF_CLOCKS - 1);
             end
 
-            refused <= state == IDLE && start && refuse;
-            busy    <= state_next != IDLE;
-            en      <= state_next != IDLE && state_next != DIS;
-            phase   <= state_next == FIRST || state_next == SECOND;
-            msw     <= state_next == FIRST || state_next == SECOND ? mcode_reg : 3'd0;
+            fault_meta  <= fault;
+            fault_seen  <= fault_meta;
+            count_fault <= count_fault || count_error;
+            if (busy) tick <= !tick;
+
+            refused   <= start && (state == FAULT || (state == IDLE && refuse));
+            busy      <= state_next != IDLE && state_next != FAULT;
+            en_reg    <= state_next != IDLE && state_next != DIS && state_next != FAULT;
+            phase_reg <= state_next == FIRST || state_next == SECOND;
+            msw_reg   <= state_next == FIRST || state_next == SECOND ? mcode_reg : 3'd0;
 
             if (accept) begin
                 anodic_reg   <= anodic_first;
@@ -227,23 +279,40 @@ module sequencer (
     end
 
     // Move the bridge half a clock ahead of the state, and only while no current
-    // flows, so the low side never switches under current
+    // flows, so the low side never switches under current. Once a fault is sampled
+    // the high sides keep the pattern they had.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hs1  <= 1'b1;
-            hs2  <= 1'b1;
-            ls1  <= 1'b0;
-            ls2  <= 1'b0;
-            sd   <= 1'b1;
-            dump <= 1'b1;
-        end else if (!phase) begin
-            hs1  <= anodic_reg ? hs_b : hs_a;
-            hs2  <= anodic_reg ? hs_a : hs_b;
-            ls1  <= anodic_reg ? ls_b : ls_a;
-            ls2  <= anodic_reg ? ls_a : ls_b;
-            sd   <= sd_pattern;
-            dump <= !ls_a && !ls_b;
+            hs1      <= 1'b1;
+            hs2      <= 1'b1;
+            ls1_reg  <= 1'b0;
+            ls2_reg  <= 1'b0;
+            sd_reg   <= 1'b1;
+            dump_reg <= 1'b1;
+        end else if (fault_seen || count_fault || state == FAULT) begin
+            ls1_reg  <= 1'b0;
+            ls2_reg  <= 1'b0;
+            sd_reg   <= 1'b1;
+            dump_reg <= 1'b1;
+        end else if (!phase_reg) begin
+            hs1      <= anodic_reg ? hs_b : hs_a;
+            hs2      <= anodic_reg ? hs_a : hs_b;
+            ls1_reg  <= anodic_reg ? ls_b : ls_a;
+            ls2_reg  <= anodic_reg ? ls_a : ls_b;
+            sd_reg   <= sd_pattern;
+            dump_reg <= !ls_a && !ls_b;
         end
     end
+
+    // Stop the current and open the low sides at once on a fault, whatever the clock does. The
+    // raw fault acts here without a clock; the flops above only take it once it is sampled.
+    assign stop  = fault || count_fault;
+    assign en    = en_reg && !stop;
+    assign phase = phase_reg && !stop;
+    assign msw   = stop ? 3'd0 : msw_reg;
+    assign ls1   = ls1_reg && !stop;
+    assign ls2   = ls2_reg && !stop;
+    assign sd    = sd_reg || stop;
+    assign dump  = dump_reg || stop;
 
 endmodule

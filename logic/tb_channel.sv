@@ -21,6 +21,13 @@ module tb_channel;
     localparam int SLOW_CLOCKS = 24000;
     localparam int SLOW_REPORT_CLOCKS = 4000;
 
+    // Watchdog model: the shortest trip over the corners scaled to this bench's clock for the
+    // pulses, and the longest for the cut phases, with the time the channel takes to stop the
+    // current after a trip
+    localparam real TRIP_LEGAL_NS = 1030.0;
+    localparam real TRIP_MAX_NS = 1900.0;
+    localparam real CUT_ALLOWANCE_NS = 300.0;
+
     // Bridge patterns {hs1, hs2, ls1, ls2} that connect the sink
     localparam logic [3:0] CATHODIC = 4'b0110;
     localparam logic [3:0] ANODIC = 4'b1001;
@@ -40,6 +47,13 @@ module tb_channel;
     logic [2:0] msw;
     logic [3:0] nsw;
     logic       hs1, hs2, ls1, ls2, sd, dump;
+    logic       tick, fault;
+
+    // The main sequencer's clock can be held at a level while the slow runs go on
+    logic       dut_clk;
+    bit         dut_clock_held = 1'b0;
+    logic       dut_held_level = 1'b0;
+    assign dut_clk = dut_clock_held ? dut_held_level : clk;
 
     real        vdd = 3.3;
     real        iref = 1.0e-6;
@@ -47,11 +61,15 @@ module tb_channel;
     real        i_stim, i_sink, v_sink, v_dl;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .anodic_first(anodic_first),
+        .clk(dut_clk), .rst_n(rst_n), .start(start), .anodic_first(anodic_first),
         .ncode(ncode), .mcode(mcode),
-        .t_cath(t_cath), .t_ip(t_ip), .t_anod(t_anod), .t_dis(t_dis),
+        .t_cath(t_cath), .t_ip(t_ip), .t_anod(t_anod), .t_dis(t_dis), .fault(fault),
         .busy(busy), .refused(refused), .en(en), .phase(phase), .msw(msw), .nsw(nsw),
-        .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump)
+        .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump), .tick(tick)
+    );
+
+    tb_watchdog #(.TRIP_NS(TRIP_LEGAL_NS)) watchdog (
+        .tick(tick), .busy(busy), .rst_n(rst_n), .fault(fault)
     );
 
     junstim_model #(.STEP_NS(STEP), .R_LOAD(R_LOAD), .C_DL(C_FAST)) channel (
@@ -289,6 +307,7 @@ module tb_channel;
         logic [2:0] msw;
         logic [3:0] nsw;
         logic       hs1, hs2, ls1, ls2, sd, dump;
+        logic       tick, fault;
         real        i_stim, i_sink, v_sink, v_dl;
         real        i_stim_fast, i_sink_fast, v_sink_fast, v_dl_fast;
         real        i_stim_1k, i_sink_1k, v_sink_1k, v_dl_1k;
@@ -309,10 +328,19 @@ module tb_channel;
             .t_cath(next ? slow_next_t_cath[run] : slow_t_cath[run]),
             .t_ip(next ? slow_next_t_ip[run] : slow_t_ip[run]),
             .t_anod(next ? slow_next_t_anod[run] : slow_t_anod[run]),
-            .t_dis(next ? slow_next_t_dis[run] : slow_t_dis[run]),
+            .t_dis(next ? slow_next_t_dis[run] : slow_t_dis[run]), .fault(fault),
             .busy(busy), .refused(refused), .en(en), .phase(phase), .msw(msw), .nsw(nsw),
-            .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump)
+            .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump), .tick(tick)
         );
+
+        tb_watchdog #(.TRIP_NS(TRIP_LEGAL_NS)) watchdog (
+            .tick(tick), .busy(busy), .rst_n(slow_rst_n), .fault(fault)
+        );
+
+        always @(posedge fault) begin
+            failures++;
+            $display("  FAIL slow run %0d: watchdog tripped at %0t", run, $time);
+        end
 
         junstim_model #(.STEP_NS(SLOW_STEP), .R_LOAD(R_LOAD), .C_DL(C_SLOW)) electrode (
             .vdd(vdd), .iref(iref), .trim(trim),
@@ -505,6 +533,90 @@ module tb_channel;
         $display("one_phase_v = %.4f", one_phase);
     endtask
 
+    // A fault is expected only in the cut phases
+    bit  fault_expected = 1'b0;
+    time watchdog_trip = 0;
+
+    always @(posedge fault) watchdog_trip = $time;
+
+    always @(posedge fault) if (!fault_expected) fail($sformatf("watchdog tripped at %0t", $time));
+
+    // Stop the main sequencer's clock, high or low, after the given rising edge of a full-scale
+    // cathodic phase, and check the charge against the bound of the watchdog's longest trip
+    task automatic cut_phase(string label, bit level, int edge_count);
+        int  failures_before, count;
+        time last_edge;
+        real bound, delivered, full_scale;
+        bit  phase_again;
+
+        failures_before = failures;
+        full_scale = 105.0 * iref;
+        bound = full_scale * (1.0 + 2.0 * GAIN_TOLERANCE)
+            * (edge_count * PERIOD + TRIP_MAX_NS + CUT_ALLOWANCE_NS) * 1.0e-9 / CHARGE_UNIT;
+
+        // Start once the running charge allows it
+        settle();
+        set_pulse(1'b0, 7, 15, 50, 10, 50, 5);
+        start = 1'b1;
+        count = 0;
+        while (busy !== 1'b1 && count < 4000) begin
+            @(posedge clk);
+            #(PERIOD / 10);
+            count++;
+        end
+        settle();
+        start = 1'b0;
+        clear_integrals();
+        watchdog.trip_ns = TRIP_MAX_NS;
+        fault_expected = 1'b1;
+
+        // Hold the clock from the given edge of the phase
+        @(posedge phase);
+        repeat (edge_count - 1) @(posedge clk);
+        @(posedge clk);
+        last_edge = $time;
+        if (!level) @(negedge clk);
+        dut_held_level = level;
+        dut_clock_held = 1'b1;
+
+        // Let the trip and the current's tail pass, then run the clock again with start high
+        #(TRIP_MAX_NS + 10.0 * PERIOD);
+        if (fault !== 1'b1) fail({label, ": no trip"});
+        delivered = magnitude(charge_cathodic) / CHARGE_UNIT;
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        #1;
+        dut_clock_held = 1'b0;
+        clocks(3);
+        settle();
+        start = 1'b1;
+        phase_again = 1'b0;
+        repeat (100) begin
+            @(posedge clk);
+            #(PERIOD / 10);
+            if (phase !== 1'b0 || busy !== 1'b0) phase_again = 1'b1;
+        end
+        settle();
+        start = 1'b0;
+
+        if (delivered > bound)
+            fail($sformatf("%s: %.1f units against %.1f", label, delivered, bound));
+        if (charge_anodic != 0.0 || phase_again) fail({label, ": a phase followed the cut"});
+        $display("  %s: %.1f (bound %.1f), peak |v_dl| %.3f V, trip %.2f us after the edge   %s",
+                 label, delivered, bound, dl_peak, real'(watchdog_trip - last_edge) / 1000.0,
+                 failures == failures_before ? "ok" : "FAILED");
+
+        // Reset clears the fault; wait out the hold-off
+        rst_n = 1'b0;
+        clocks(3);
+        if (fault !== 1'b0) fail({label, ": fault still high in reset"});
+        settle();
+        rst_n = 1'b1;
+        fault_expected = 1'b0;
+        watchdog.trip_ns = TRIP_LEGAL_NS;
+        clocks(HOLDOFF);
+    endtask
+
     // Test sequence
     initial begin
         time accept_time, reset_time;
@@ -554,6 +666,11 @@ module tb_channel;
         refused_start("anodic-first t_anod 0", 1'b1, 7, 15, 50, 1, 0, 1);
         refused_start("cathodic-first full scale, t_cath 51 (5355)", 1'b0, 7, 15, 51, 1, 50, 1);
         refused_start("anodic-first full scale, t_anod 51 (5355)", 1'b1, 7, 15, 50, 1, 51, 1);
+
+        $display("Clock lost at clock 25 of a full-scale cathodic phase of 50 (charge in units)");
+        cut_phase("clock stopped high", 1'b1, 25);
+        cut_phase("clock stopped low", 1'b0, 25);
+        pulse("cathodic-first, full scale after the fault", 1'b0, 7, 15, 50, 10, 50, 5);
 
         $display("Reset in mid-pulse");
         failures_before = failures;

@@ -14,6 +14,12 @@ module tb_sequencer;
     localparam int S_IP = 3;
     localparam int S_SECOND = 4;
     localparam int S_DIS = 5;
+    localparam int S_FAULT = 6;
+
+    // Watchdog trip times of the model: the shortest over the corners scaled to this bench's
+    // clock (1.05 us against the slowest legal 1.0204 us), and a typical one for the trip cases
+    localparam real TRIP_LEGAL_NS = 1030.0;
+    localparam real TRIP_NS = 1450.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -30,16 +36,24 @@ module tb_sequencer;
     logic [2:0] msw;
     logic [3:0] nsw;
     logic       hs1, hs2, ls1, ls2, sd, dump;
+    logic       tick, fault;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .start(start), .anodic_first(anodic_first),
         .ncode(ncode), .mcode(mcode),
-        .t_cath(t_cath), .t_ip(t_ip), .t_anod(t_anod), .t_dis(t_dis),
+        .t_cath(t_cath), .t_ip(t_ip), .t_anod(t_anod), .t_dis(t_dis), .fault(fault),
         .busy(busy), .refused(refused), .en(en), .phase(phase), .msw(msw), .nsw(nsw),
-        .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump)
+        .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .sd(sd), .dump(dump), .tick(tick)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    tb_watchdog #(.TRIP_NS(TRIP_LEGAL_NS)) watchdog (
+        .tick(tick), .busy(busy), .rst_n(rst_n), .fault(fault)
+    );
+
+    // The clock runs on a fixed grid and can be held at either level. Held for whole periods,
+    // it comes back in phase with the grid.
+    bit clock_held = 1'b0;
+    always #(PERIOD / 2) if (!clock_held) clk = ~clk;
 
     int failures = 0;
     int reset_unknown = 0;
@@ -63,6 +77,9 @@ module tb_sequencer;
     int  model_q_second = 0;
     bit  model_refused = 1'b0;
     bit  model_accepted = 1'b0;
+    bit  model_meta = 1'b0;
+    bit  model_seen = 1'b0;
+    bit  model_tick = 1'b0;
     time model_accept_time = 0;
     logic [5:0] model_bridge = 6'b110011;
 
@@ -131,6 +148,9 @@ module tb_sequencer;
             model_n = 0;
             model_refused = 1'b0;
             model_accepted = 1'b0;
+            model_meta = 1'b0;
+            model_seen = 1'b0;
+            model_tick = 1'b0;
         end else begin
             int previous;
             int following;
@@ -140,7 +160,9 @@ module tb_sequencer;
             model_refused = 1'b0;
             model_accepted = 1'b0;
 
-            following = previous == S_IDLE ? S_IDLE : segment(model_offset + 1);
+            following = previous == S_IDLE || previous == S_FAULT ? previous
+                : segment(model_offset + 1);
+            if (previous == S_FAULT && start) model_refused = 1'b1;
             if (previous == S_IDLE && start) begin
                 refuse_now = refusal(anodic_first, mcode, ncode, t_cath, t_anod, model_charge,
                                      model_clock);
@@ -162,12 +184,19 @@ module tb_sequencer;
                 end
             end
 
-            if (previous == S_FIRST && following != S_FIRST)
+            // A sampled fault ends any state, and a cut phase is not booked
+            if (model_seen) following = S_FAULT;
+
+            if (previous == S_FIRST && following == S_IP)
                 model_charge += (model_anodic ? -256 : 256) * model_q_first;
-            else if (previous == S_SECOND && following != S_SECOND)
+            else if (previous == S_SECOND && following != S_SECOND && following != S_FAULT)
                 model_charge -= (model_anodic ? -256 : 256) * model_q_second;
             else if (previous == S_IDLE || previous == S_DIS)
                 model_charge = decayed(model_charge);
+
+            if (previous != S_IDLE && previous != S_FAULT) model_tick = !model_tick;
+            model_seen = model_meta;
+            model_meta = fault === 1'b1;
 
             model_offset = model_accepted ? 0 : model_offset + 1;
             model_state = following;
@@ -178,6 +207,8 @@ module tb_sequencer;
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             model_bridge = pattern(S_IDLE, 1'b0);
+        end else if (model_seen || model_state == S_FAULT) begin
+            model_bridge = {model_bridge[5:4], 4'b0011};
         end else if (!(model_state == S_FIRST || model_state == S_SECOND)) begin
             model_bridge = pattern(model_state == S_IDLE ? S_IDLE : segment(model_offset + 1),
                                    model_anodic);
@@ -193,31 +224,48 @@ module tb_sequencer;
                      $time, edge_name, signal, expected, actual);
     endtask
 
+    // While fault is high the current and the low sides are off whatever the state
     task automatic compare(string edge_name);
-        bit model_phase;
-        model_phase = model_state == S_FIRST || model_state == S_SECOND;
-        if (busy !== (model_state != S_IDLE))
-            report(edge_name, "busy", model_state != S_IDLE, busy);
+        bit model_phase, model_busy, model_en, stopped;
+        logic [5:0] model_pins;
+        stopped = fault === 1'b1;
+        model_busy = model_state != S_IDLE && model_state != S_FAULT;
+        model_en = model_state >= S_ARM && model_state <= S_SECOND && !stopped;
+        model_phase = (model_state == S_FIRST || model_state == S_SECOND) && !stopped;
+        model_pins = stopped ? {model_bridge[5:4], 4'b0011} : model_bridge;
+        if (busy !== model_busy) report(edge_name, "busy", model_busy, busy);
         if (refused !== model_refused) report(edge_name, "refused", model_refused, refused);
-        if (en !== (model_state >= S_ARM && model_state <= S_SECOND))
-            report(edge_name, "en", model_state >= S_ARM && model_state <= S_SECOND, en);
+        if (en !== model_en) report(edge_name, "en", model_en, en);
         if (phase !== model_phase) report(edge_name, "phase", model_phase, phase);
         if (msw !== (model_phase ? 3'(model_m) : 3'd0))
             report(edge_name, "msw", model_phase ? model_m : 0, msw);
         if (nsw !== 4'(model_n)) report(edge_name, "nsw", model_n, nsw);
-        if ({hs1, hs2, ls1, ls2, sd, dump} !== model_bridge)
-            report(edge_name, "bridge {hs1,hs2,ls1,ls2,sd,dump}", model_bridge,
+        if (tick !== model_tick) report(edge_name, "tick", model_tick, tick);
+        if ({hs1, hs2, ls1, ls2, sd, dump} !== model_pins)
+            report(edge_name, "bridge {hs1,hs2,ls1,ls2,sd,dump}", model_pins,
                    {hs1, hs2, ls1, ls2, sd, dump});
     endtask
 
-    always @(posedge clk) if (reset_applied) begin
+    // The model does not count clocks inside a state, so it stands aside while a counter is
+    // corrupted
+    bit checking = 1'b1;
+
+    always @(posedge clk) if (reset_applied && checking) begin
         #100;
         compare("rising");
     end
 
-    always @(negedge clk) if (reset_applied) begin
+    always @(negedge clk) if (reset_applied && checking) begin
         #100;
         compare("falling");
+    end
+
+    // A fault is expected only in the trip cases
+    bit fault_expected = 1'b0;
+
+    always @(posedge fault) if (!fault_expected) begin
+        failures++;
+        $display("  FAIL watchdog tripped at %0t outside a trip case", $time);
     end
 
     // Unknown-output watch and stimulus helpers
@@ -475,13 +523,15 @@ module tb_sequencer;
         set_pulse(anodic, m, n, width_cath, width_ip, width_anod, width_dis);
     endtask
 
-    // Random pulses, inputs changed mid-pulse and starts while busy
+    // Random pulses, inputs changed mid-pulse and starts while busy. Seven starts in eight wait
+    // for the running charge to reach zero, so most are accepted and the rest test the refusal.
     task automatic random_pulses(int count);
         int accepted_count, refused_count, gap;
         bit accepted, was_refused;
         accepted_count = 0;
         refused_count = 0;
         for (int index = 0; index < count; index++) begin
+            if (($random(seed) & 7) != 0) wait_drained();
             settle();
             random_settings(1'b0);
             fire(accepted, was_refused);
@@ -503,6 +553,203 @@ module tb_sequencer;
         end
         $display("  %0d random starts: %0d accepted, %0d refused", count, accepted_count,
                  refused_count);
+        if (accepted_count < count / 2) begin
+            failures++;
+            $display("  FAIL fewer than half of the random starts were accepted");
+        end
+    endtask
+
+    // Times of the last rising edge, the last phase fall and the last trip
+    time last_rise = 0;
+    time phase_fall = 0;
+    time trip_time = 0;
+    time trip_edge = 0;
+    always @(posedge clk) last_rise = $time;
+    always @(negedge phase) phase_fall = $time;
+    always @(posedge fault) begin
+        trip_time = $time;
+        trip_edge = last_rise;
+    end
+
+    // Hold the clock at a level from its next edge to that level
+    task automatic stop_clock(bit level);
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        clock_held = 1'b1;
+    endtask
+
+    // Release it a quarter period before the grid's next edge, so it keeps its phase
+    task automatic resume_clock();
+        time target, now;
+        target = clk ? 3 * PERIOD / 4 : PERIOD / 4;
+        now = $time % PERIOD;
+        #((target - now + PERIOD) % PERIOD);
+        clock_held = 1'b0;
+    endtask
+
+    // Run one clock at twice the period, high for 1.5 periods, so the trip comes before its fall
+    task automatic slow_clock();
+        @(posedge clk);
+        clock_held = 1'b1;
+        #(PERIOD + PERIOD / 4);
+        clock_held = 1'b0;
+    endtask
+
+    task automatic check(bit condition, string message);
+        if (!condition) begin
+            failures++;
+            $display("  FAIL %s", message);
+        end
+    endtask
+
+    // After a cut: the clock runs again, the sequencer enters FAULT with busy low and refuses
+    // every start, and reset clears it
+    task automatic fault_state(string label);
+        bit ever_busy, ever_phase, tick_moved;
+        int refusals;
+        logic tick_before;
+        clocks(3);
+        check(busy === 1'b0, {label, ": busy still high three clocks after the fault"});
+        settle();
+        start = 1'b1;
+        ever_busy = 1'b0;
+        ever_phase = 1'b0;
+        refusals = 0;
+        tick_before = tick;
+        tick_moved = 1'b0;
+        repeat (20) begin
+            @(posedge clk);
+            #(PERIOD / 10);
+            if (refused === 1'b1) refusals++;
+            if (busy !== 1'b0) ever_busy = 1'b1;
+            if (phase !== 1'b0 || en !== 1'b0 || msw !== 3'd0) ever_phase = 1'b1;
+            if (tick !== tick_before) tick_moved = 1'b1;
+        end
+        settle();
+        start = 1'b0;
+        check(refusals == 20, $sformatf("%s: %0d of 20 starts refused in FAULT", label, refusals));
+        check(!ever_busy && !ever_phase, {label, ": a start ran in FAULT"});
+        check(!tick_moved, {label, ": tick moved in FAULT"});
+        check(fault === 1'b1 || dut.count_fault === 1'b1, {label, ": fault cleared before reset"});
+
+        // Reset clears the fault and the bridge returns to IDLE
+        rst_n = 1'b0;
+        #(PERIOD / 10);
+        check(fault === 1'b0, {label, ": fault still high in reset"});
+        check({busy, en, phase, msw} === 6'd0 && {hs1, hs2, ls1, ls2, sd, dump} === 6'b110011,
+              {label, ": outputs not at IDLE in reset"});
+        clocks(2);
+        settle();
+        rst_n = 1'b1;
+        checking = 1'b1;
+        fault_expected = 1'b0;
+        watchdog.trip_ns = TRIP_LEGAL_NS;
+        set_pulse(1'b0, 3, 5, 12, 4, 12, 5);
+        start_at_clock(HOLDOFF, 1'b0);
+        start_at_clock(HOLDOFF + 1, 1'b1);
+        wait_idle();
+    endtask
+
+    // Start a pulse, stop the clock (mode 0 low, 1 high) or slow it (mode 2) after some clocks
+    // of one state, and check the response to the trip
+    task automatic trip_case(string label, int state_wanted, int clocks_in, int mode);
+        int guard, failures_before;
+        logic [1:0] high_sides;
+        time stop_edge;
+        failures_before = failures;
+        wait_drained();
+        settle();
+        set_pulse(1'b0, 3, 5, 12, 4, 12, 5);
+        expect_start(label, 1'b1);
+        watchdog.trip_ns = TRIP_NS;
+        fault_expected = 1'b1;
+        guard = 0;
+        while (model_state != state_wanted && guard < 100) begin
+            @(posedge clk);
+            #1;
+            guard++;
+        end
+        repeat (clocks_in - 1) @(posedge clk);
+
+        // Stop or slow the clock until the watchdog trips. With the clock slowed the bridge
+        // may still take one more pattern before the fault is sampled.
+        if (mode == 2) begin
+            guard = 0;
+            while (fault !== 1'b1 && guard < 10) begin
+                slow_clock();
+                guard++;
+            end
+            high_sides = {hs1, hs2};
+        end else begin
+            stop_clock(mode == 1);
+            #1;
+            stop_edge = last_rise;
+            high_sides = {hs1, hs2};
+            #(real'(stop_edge) + TRIP_NS - 100.0 - real'($time));
+            check(fault === 1'b0, {label, ": tripped early"});
+            #(200);
+            check(trip_edge == stop_edge, {label, ": trip not timed from the last edge"});
+        end
+
+        // The current stops and the low sides open, the high sides stay
+        check(fault === 1'b1, {label, ": no trip"});
+        check(trip_time - trip_edge >= TRIP_NS - 1.0 && trip_time - trip_edge <= TRIP_NS + 1.0,
+              $sformatf("%s: tripped %0d ns after the last edge", label, trip_time - trip_edge));
+        check(phase === 1'b0 && msw === 3'd0 && en === 1'b0, {label, ": current path not off"});
+        check({ls1, ls2, sd, dump} === 4'b0011, {label, ": low sides, SD or DUMP not forced"});
+        check(hs1 === 1'b1 || hs2 === 1'b1, {label, ": no high side on"});
+        if (state_wanted == S_FIRST || state_wanted == S_SECOND)
+            check(phase_fall == trip_time, {label, ": phase did not fall at the trip"});
+        if (mode != 2) begin
+            check({hs1, hs2} === high_sides, {label, ": high sides moved"});
+            check(busy === 1'b1, {label, ": busy fell without a clock"});
+            resume_clock();
+        end
+
+        fault_state(label);
+        $display("  %-44s %s", label, failures == failures_before ? "ok" : "FAILED");
+    endtask
+
+    // A force takes a static value only
+    logic [7:0] corrupted;
+
+    // Flip one bit of a counter a quarter clock into a phase and check that the phase is not
+    // stretched
+    task automatic corrupt_case(string label, bit up_counter, int bit_index, int clocks_in);
+        int failures_before;
+        time rise, fall;
+        failures_before = failures;
+        wait_drained();
+        settle();
+        set_pulse(1'b0, 3, 5, 40, 4, 40, 5);
+        expect_start(label, 1'b1);
+        fault_expected = 1'b0;
+        @(posedge phase);
+        rise = $time;
+        repeat (clocks_in) @(posedge clk);
+        #(PERIOD / 4);
+        checking = 1'b0;
+        if (up_counter) begin
+            corrupted = dut.elapsed ^ (8'd1 << bit_index);
+            force dut.elapsed = corrupted;
+            #1;
+            release dut.elapsed;
+        end else begin
+            corrupted = dut.remaining ^ (8'd1 << bit_index);
+            force dut.remaining = corrupted;
+            #1;
+            release dut.remaining;
+        end
+        @(posedge clk);
+        #(PERIOD / 10);
+        fall = phase_fall;
+        check(phase === 1'b0 && dut.count_fault === 1'b1, {label, ": phase not cut"});
+        check(fall > rise && fall - rise <= 40 * PERIOD,
+              $sformatf("%s: phase not ended within its 40 clocks", label));
+        check({ls1, ls2, sd, dump} === 4'b0011 && en === 1'b0, {label, ": not forced off"});
+        check(fault === 1'b0, {label, ": watchdog tripped"});
+        fault_state(label);
+        $display("  %-44s %s", label, failures == failures_before ? "ok" : "FAILED");
     endtask
 
     // Test sequence
@@ -667,6 +914,23 @@ module tb_sequencer;
         wait_idle();
         $display("  %-44s %s", "pulse ran with the settings taken at start",
                  failures == failures_before ? "ok" : "FAILED");
+
+        $display("Watchdog trips: clock stopped low, stopped high and slowed in each state");
+        for (int mode = 0; mode < 3; mode++) begin
+            string how;
+            how = mode == 0 ? "stopped low" : mode == 1 ? "stopped high" : "slowed";
+            trip_case({"ARM, clock ", how}, S_ARM, 5, mode);
+            trip_case({"cathodic phase, clock ", how}, S_FIRST, 6, mode);
+            trip_case({"interphase, clock ", how}, S_IP, 2, mode);
+            trip_case({"anodic phase, clock ", how}, S_SECOND, 6, mode);
+            trip_case({"discharge, clock ", how}, S_DIS, 2, mode);
+        end
+
+        $display("Corrupted counters in the cathodic phase (40 clocks)");
+        corrupt_case("remaining bit 4 set at clock 31 (9 to 25)", 1'b0, 4, 30);
+        corrupt_case("remaining bit 7 set at clock 11 (29 to 157)", 1'b0, 7, 10);
+        corrupt_case("remaining bit 0 cleared, clock 29 (11 to 10)", 1'b0, 0, 28);
+        corrupt_case("elapsed bit 2 cleared at clock 21 (20 to 16)", 1'b1, 2, 20);
 
         $display("Random pulses against the model (seed %0d)", seed);
         random_pulses(400);

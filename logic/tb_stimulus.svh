@@ -1,7 +1,8 @@
 // Testbench helpers
 
 // Count unknown outputs once reset has been applied
-wire [21:0] all_outputs = {busy, refused, en, phase, msw, nsw, hs1, hs2, ls1, ls2, sd, dump};
+wire [22:0] all_outputs = {busy, refused, en, phase, msw, nsw, hs1, hs2, ls1, ls2, sd, dump,
+                           tick};
 
 always @(all_outputs or reset_applied) begin
     if (reset_applied && $isunknown(all_outputs)) begin

@@ -17,13 +17,16 @@ vrst rst_s 0 pwl(0 0 1u 0 1.002u {vddl})
 rrst rst_s rst_n 1k
 vstart start_s 0 pwl(0 0 1030u 0 1030.002u {vddl} 1031u {vddl} 1031.002u 0)
 rstart start_s start 1k
+* no watchdog here, fault held low
+rfault fault 0 1k
 
-xseq clk d_zero rst_n start q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2 q_nsw1
-+ q_nsw0 q_hs1 q_hs2 q_ls1 q_ls2 q_sd q_dump vddl 0 sequencer_cosim
+xseq clk d_zero rst_n start fault q_busy q_refused q_en q_phase q_msw2 q_msw1 q_msw0 q_nsw3 q_nsw2
++ q_nsw1 q_nsw0 q_hs1 q_hs2 q_ls1 q_ls2 q_sd q_dump q_tick vddl 0 sequencer_cosim
 + anodic_first=0 mcode=7 ncode=15 t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
 * Every output leaves through a kit buffer
 xbuf_busy busy q_busy vddl 0 sg13g2_buf_1
+xbuf_tick tick q_tick vddl 0 sg13g2_buf_1
 xbuf_refused refused q_refused vddl 0 sg13g2_buf_1
 xbuf_en en q_en vddl 0 sg13g2_buf_1
 xbuf_phase phase q_phase vddl 0 sg13g2_buf_1
@@ -43,6 +46,7 @@ xbuf_dump dump q_dump vddl 0 sg13g2_buf_1
 
 * Buffer loads
 cl_busy busy 0 20f
+cl_tick tick 0 20f
 cl_refused refused 0 20f
 cl_en en 0 20f
 cl_phase phase 0 20f
