@@ -30,9 +30,13 @@ export PLACE_DENSITY = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Clock tree within the fanout limit of 8
+# Clock tree within the fanout limit of 8, without the dummy loads that balance it, whose
+# floating outputs have no parasitics. CTS_ARGS replaces the stock arguments, so it carries the
+# cluster size and the buffer distance.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -dont_use_dummy_load
 
 # Repair timing in the hook after the tree, not in the stock step, so that it
 # sees the SDC read again with propagated clocks. The flow has unset SDC_FILE

@@ -34,8 +34,10 @@ for stage in synth floorplan place cts route finish; do
   fi
 done
 
-# Time each corner in a session of its own
+# Time each corner in a session of its own. A corner whose parasitics or timing checks fail
+# withholds every figure.
 declare -A figure
+checks_failed=0
 number='^-?[0-9]+(\.[0-9]+)?$'
 liberty=$FLOW_HOME/platforms/ihp-sg13g2/lib
 for corner in slow fast; do
@@ -49,6 +51,7 @@ for corner in slow fast; do
       openroad -no_init -no_splash -exit "$root/flow/slack.tcl" > "$log" 2>&1; then
     tail -n 20 "$log" >&2
     say "timing at the $corner corner failed, see $log"
+    checks_failed=1
     continue
   fi
   for check in setup hold; do
@@ -71,6 +74,10 @@ else
 fi
 
 # Print the figures
+if [[ $checks_failed != 0 ]]; then
+  say "figures withheld"
+  exit 1
+fi
 status=0
 for name in setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns route_violations; do
   if [[ -n ${figure[$name]:-} ]]; then

@@ -16,10 +16,22 @@ set_timing_derate -late -net_delay 1.05
 
 # Annotate the extracted parasitics last, so the loads above are timed with them
 read_spef $results/6_final.spef
-report_parasitic_annotation
 
-# Report the checks
-check_setup -verbose
+# Stop on a net without parasitics or an endpoint without a clock or a constraint
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+puts -nonewline $annotation
+foreach kind {unannotated "partially unannotated"} {
+  if {![regexp "Found (\\d+) $kind drivers" $annotation -> count] || $count != 0} {
+    error "$kind drivers in the parasitics"
+  }
+}
+if {![check_setup -verbose]} {
+  error "the timing checks above found unclocked or unconstrained pins"
+}
+
+# Report the paths
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 
