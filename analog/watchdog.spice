@@ -2,9 +2,9 @@
 
 .subckt watchdog iref tick busy rst_n fault vddl vss
 
-* Every current comes from P_ref's gate, which en never gates, in 0.3u x 16u units of 10 nA like
-* P_ref's own. T_trip = R * C_t * I_r / I_c follows only the ratio of the copies, which sit side
-* by side.
+* Every current is a copy of P_ref taken from its gate, which en never gates, in 0.3u x 16u units
+* of 10 nA like P_ref's own. The copies sit here rather than in the I_ref mirror, so I_r and I_c
+* match side by side, and T_trip = R * C_t * I_r / I_c follows only their ratio.
 
 * Feed the copies' gates through 100 kOhm, which with their 8 pF of gate keeps the comparators'
 * edges off iref. Without it a trip stopped the transient at fast, 0 C and 1.08 V (timestep too
@@ -14,7 +14,7 @@ XRB iref bias vss rppd w=0.5u l=195u
 * Two timing capacitors take turns: C_a charges while tick is low and C_b while it is high, and
 * each is held empty in the other half. A tick edge so starts a ramp from zero without a one-shot,
 * and the discharge has a whole clock. A one-shot with its delay and XOR cost the channel benches
-* about 200 time steps a clock, against about 110 for this.
+* about 180 extra time steps a clock, this about 120.
 
 * I_c for each capacitor, 20 units (0.2 uA); 96 um2 keeps I_r / I_c within about 2 % at 3 sigma
 XPCA cta bias vddl vddl sg13_lv_pmos w=6u l=16u ng=20 as=1.25p ad=1.14p ps=15u pd=13.6u
@@ -30,7 +30,7 @@ XR4 r3 r4 vss rppd w=0.5u l=192u
 XR5 r4 r5 vss rppd w=0.5u l=192u
 XR6 r5 vss vss rppd w=0.5u l=192u
 
-* C_a and C_b, 0.9 pF of MIM each, about 1.4 us to V_th
+* C_a and C_b, 0.86 pF of MIM each, about 1.4 us to V_th
 XCA cta vss cap_cmim w=23.9u l=23.9u
 XCB ctb vss cap_cmim w=23.9u l=23.9u
 

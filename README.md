@@ -45,6 +45,7 @@ g are held low, so the loops start next to their operating point.
 | 4 error-current amplifier Z_m | analog/amp_zm.spice | NMOS-input OTA, output follower on g, Miller compensation, idle holds |
 | 5 H-bridge | analog/hbridge.spice, analog/level_shifter.spice, analog/float_shifter.spice, analog/gate_rails.spice, analog/switch_array.spice | high and low sides, DUMP, back-to-back SD, level shifters and gate rails |
 | supply | analog/vf_reg.spice | regulator of vf, always on |
+| phase limit | analog/watchdog.spice | clock watchdog on VDDL: ends a phase whose clock stops or slows, latches `fault` |
 | logic | logic/sequencer.sv, flow/ | phase sequencer, running charge limit; placed and routed by the stock OpenROAD flow |
 | model | model/junstim_model.sv | real-number model for SoC simulation, parameters from the model bench |
 | core (drawn) | analog/core.spice, layout/core.tcl | both unit arrays in common centroid with dummy rings, M3 and A_v |
@@ -126,12 +127,13 @@ charge.
 | vdd, vddl, vss | supplies | 3.0 to 3.6 V, 1.08 to 1.32 V, ground and substrate |
 | iref | VDDL | 1 uA drawn out of the pin by the reference |
 | stim, ret | VDD | stimulating and return electrode |
-| clk, rst_n | VDDL | 1 MHz clock, asynchronous reset |
+| clk, rst_n | VDDL | 1 MHz clock (0.98 to 1.02 MHz), asynchronous reset |
 | start, anodic_first | VDDL | begin one pulse, choose the first phase |
 | ncode[3:0], mcode[2:0] | VDDL | amplitude, registered at start |
 | trim[4:0] | VDDL | static trim code, 16 nominal |
 | t_cath, t_ip, t_anod, t_dis [7:0] | VDDL | phase widths in clock periods, registered at start |
 | busy, refused | VDDL | pulse in progress; start refused (one clock) |
+| fault | VDDL | phase limit tripped, held until reset |
 
 A start is refused when either width is 0, when m·n·t_cath or m·n·t_anod exceeds 5250 (5.25 nC at
 1 uA and 1 MHz), or while the running charge of the double layer is not zero. The running charge
@@ -139,6 +141,11 @@ decays while SD is on with a 256 us time constant, so a balanced pulse can follo
 unbalanced one waits for its net charge to decay. After reset every start is refused for 1024
 clocks. Details, and what the limit guarantees for each load, are in the datasheet
 (doc/datasheet.md).
+
+A phase ends only on a clock edge, so a clock watchdog ends it if the clock stops or slows below
+its legal range: the sequencer toggles an internal `tick` on every clock while `busy` is high,
+and after 1.14 to 1.76 us without an edge the watchdog cuts the current, opens the low sides,
+closes SD and raises `fault`, which only `rst_n` clears.
 
 ## Set-up and use
 

@@ -25,7 +25,8 @@ and fast (ff, 3.6 V, VDDL 1.32 V, 85 C).
 | VDDL, logic and low-voltage devices | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | 0 | 27 | 85 | C |
 | I_ref, drawn out of `iref` | | 1 | | uA |
-| clock `clk` (the charge limit scales with 1 MHz / f_clk) | | 1 | | MHz |
+| clock `clk` (the charge limit scales with 1 MHz / f_clk) | 0.98 | 1 | 1.02 | MHz |
+| clock high and low time | 100 | | | ns |
 | electrode series resistance | 1 | | 10 | kOhm |
 | electrode double layer | 10 | | | nF |
 | VDD slew at power-up, after VDDL and I_ref are present | | | 36 | mV/us |
@@ -49,6 +50,7 @@ clock period. VDDL and the reference must be present before VDD rises (see Power
 | t_cath, t_ip, t_anod, t_dis [7:0] | VDDL | in | cathodic, interphase, anodic and discharge widths in clock periods, registered at start |
 | busy | VDDL | out | pulse in progress |
 | refused | VDDL | out | high for one clock when a start is refused |
+| fault | VDDL | out | phase limit tripped; high until `rst_n` is low |
 
 ## Operation
 
@@ -68,6 +70,7 @@ from `ret` through the load into `stim`.
 | IP (t_ip, 0 acts as 1) | 1 | 0 | off | on | off | off | off |
 | ANOD (t_anod) | 1 | 1 | on | off | off | on | off |
 | DIS (t_dis, 0 skips it) | 0 | 0 | on | off | off | off | on |
+| FAULT (until reset) | 0 | 0 | held | held | off | off | on |
 
 Anodic-first exchanges the indices 1 and 2. The dump switch, which holds the sink node near VDD
 minus a threshold, is on whenever LS1 and LS2 are both off. One electrode is tied to VDD through
@@ -152,6 +155,69 @@ A reset clears the running charge but not the electrode. After a reset in mid-pu
 hold-off lets a 10 nF load discharge fully through SD, but a 100 nF load keeps about a third of its
 charge. If your electrodes are that large, keep `start` low for 5·(R + R_SD)·C after a reset in
 mid-pulse (5.2 ms for 10 kOhm and 100 nF).
+
+## Phase limit
+
+A phase ends only on a clock edge, so a clock that stops in mid-phase would leave the current on,
+and a slow clock would stretch every phase. A clock watchdog (analog/watchdog.spice, on VDDL)
+ends the phase instead. The sequencer toggles an internal signal, `tick`, on every rising clock
+edge that it registers while `busy` is high, so the watchdog checks that the sequencer's own flops
+advance, not merely that the pin toggles. Two timing capacitors take turns between tick edges:
+one charges from a copy of I_ref while the other is held empty. A comparator trips when the
+charging one passes a threshold set by a second copy of I_ref in an rppd resistor, so the trip
+time T_trip = R·C·I_r/I_c does not depend on I_ref. The copies sit on P_ref's gate, which `en`
+never gates, so the watchdog is biased in IDLE, DIS and FAULT and from the first clock of ARM.
+While `busy` is low both capacitors are held empty, and a clock that you gate between pulses
+never trips it.
+
+Keep `clk` at 0.98 to 1.02 MHz, a period of at most 1.0204 us, with high and low times of at
+least 100 ns. Every legal period is then shorter than the shortest T_trip.
+
+When the watchdog trips while `busy` is high, it latches `fault`. While `fault` is high the
+sequencer holds `phase`, `msw` and `en` low, both low sides off and SD and DUMP on, whatever the
+clock does, and the high sides keep their pattern. The current stops first, at M2's source
+switches, the low side opens on its slow edge and SD closes. Once the sequencer has sampled
+`fault` with two flops it stays in FAULT with `busy` low and refuses every start with a pulse of
+`refused`. Only `rst_n` low clears `fault` and FAULT, so a second phase never follows a cut first
+phase, and the 1024-clock hold-off then applies as after any reset. The sequencer also runs a
+second counter beside each state's count and treats any disagreement as a fault with the same
+response, so a corrupted count cannot stretch a phase.
+
+A reset in mid-phase takes the bridge out of the current path in the same order: the current
+stops before the low side opens, and no electrode goes below ground.
+
+| figure | value | basis |
+| --- | --- | --- |
+| T_trip after the last tick edge, tt, slow and fast, 0 and 85 C, VDD 3.0 and 3.6 V, VDDL 1.08 and 1.32 V, 5 samples, both capacitors, from zero bias | 1.139 to 1.761 us | schematic, watchdog bench |
+| T_trip at tt, same conditions | 1.390 to 1.465 us | schematic, watchdog bench |
+| voltage a capacitor starts its ramp from, against V_th | 0.07 % at most | schematic, watchdog bench |
+| supply current of the watchdog, tt | 1.5 uA | schematic, watchdog bench |
+| clock stopped high after edge 25 of a full-scale cathodic phase of 50, 10 kOhm + 10 nF: charge until SD closes | 2.778 nC (tt), 2.798 nC (slow), 2.748 nC (fast), against 2.97 nC | extracted, cutoff bench |
+| the same, double layer when SD has closed | 0.278 V (tt), 0.280 V (slow), 0.275 V (fast) | extracted, cutoff bench |
+| the same, last registered edge to SD closed | 1.55 us (tt), 1.86 us (slow), 1.27 us (fast) | extracted, cutoff bench |
+| the same, fault to the current below 1 uA, and to the low side open | 35 and 199 ns (tt), 37 and 160 ns (slow), 38 ns and 1.38 us (fast) | extracted, cutoff bench |
+| the same, largest HV terminal pair from 150 us | 2.746 V (tt), 2.814 V (slow), 2.804 V (fast) | extracted, cutoff bench |
+| the same, clock stopped low, tt | 2.778 nC, `fault` raised | extracted, cutoff bench |
+| `rst_n` low after edge 25 of the same phase, clock running, tt: charge, lowest electrode, largest HV pair | 2.655 nC, 1.655 V, 2.746 V | extracted, cutoff bench |
+| `rst_n` low, to the current below 1 uA and to the low side open, tt | 35 and 202 ns | extracted, cutoff bench |
+| the same cut with the watchdog at its longest, 1.9 us, on the real-number model | 2.83 nC, 0.283 V | model, channel testbench |
+
+The watchdog's longest trip, T_trip,max, is taken as 1.9 us, the limit of its row, and the time
+from a trip to the current stopping as at most 0.3 us, against the 35 to 38 ns measured. At fast
+the low side takes over a microsecond to open, as it does at the end of every phase there, but
+the current has stopped long before and SD is already closed. For any code and widths that the charge
+limit accepts and a full scale up to 4 % high (109.2 uA):
+
+- Clock stopped in a phase of t clocks: the phase ends within T_trip,max + 0.3 us of the last
+  registered edge, so it delivers at most I·((t − 1)·T_clk + T_trip,max + 0.3 us), and no second
+  phase follows. A full-scale phase of 50 clocks at the slowest legal clock delivers at most
+  5.70 nC, 0.57 V on 10 nF.
+- Clock slowed but not stopped: every period that does not trip the watchdog is at most
+  T_trip,max, so each phase delivers at most 5.25 nC × 1.04 × T_trip,max / 1 us, 10.4 nC.
+
+A clock between its legal range and T_trip is a fault outside the specification. The charge bound
+above holds there, but the HV terminal pairs are not guaranteed within 3.0 V, and no bench covers
+that case.
 
 ## Power-up
 
@@ -311,14 +377,15 @@ is the typical one, generated by `make linearity`. Pass a file with
 | output guard and keeper | 104 um² | 100 um² | about 600 um² | estimate |
 | current-path supply regulator | 71 um² | 14,400 um² | about 14,800 um² | estimate |
 | H-bridge, level shifters and gate rails | 572 um² | 21,769 um² | about 24,600 um² | estimate |
-| analog total | | | about 85,000 um² | |
-| sequencer | | | 92,700 um² die (304 um × 304 um), 25,826 um² of cells | routed |
+| clock watchdog | 839 um² | 2,104 um² | about 6,300 um² | estimate |
+| analog total | | | about 91,000 um² | |
+| sequencer | | | 101,600 um² die (319 um × 319 um), 29,988 um² of cells | routed |
 
 The analog blocks other than the core are not drawn. Their gate area (W·L of every MOS device) and
 the body of every MIM capacitor and resistor come from the netlists (tools/block_area.py). The
 drawn core takes about 5 times its own gate and capacitor area, so each estimate is 5 times the
 gate area plus the MIM and resistor bodies, which dominate the regulator and the gate rails. The
-sequencer was placed at 36 % utilisation by the flow (`make flow`, run while designing; CI runs the
+sequencer was placed at 38 % utilisation by the flow (`make flow`, run while designing; CI runs the
 same script). Its cells are dominated by the start test, which multiplies m·n by both widths within
 one clock, and by the 22-bit running charge with its decay; a serial test over a few clocks would
 take a fraction of that area.
@@ -336,5 +403,7 @@ Electrode current and voltages of the full-scale pulse at tt, 10 kOhm + 10 nF, m
 
 - The two high sides conduct together for a few nanoseconds at the swap between the phases, about
   2 pC at 1 kOhm (bridge bench).
-- The supply current reads 51.4 uA at tt against a design aim of 50 uA (the limit is 60 uA).
+- The supply current reads 51.4 uA at tt against a design aim of 50 uA (the limit is 60 uA). The
+  watchdog adds 1.5 uA, and the pulse bench read 56.9 uA at tt with it while it was designed.
+- The watchdog is not drawn, and its figures come from its schematic.
 - ngspice gives no noise in transient, and no noise figure is given.

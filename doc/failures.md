@@ -301,3 +301,46 @@ simulations at the corner named.
     datasheet, the model's DNL rows (and with them the planted n-DAC fault) run at tt, the
     compliance sweep of the model bench starts at 0.5 V, and `make test` leaves the logic
     testbench to `signoff`, which runs it anyway.
+
+## Phase limit (watchdog, cutoff, logic benches, flow)
+
+1. With the channel of commit 54762f1 a clock held high after edge 25 of a full-scale cathodic
+   phase left the current on. A copy of the cutoff deck without the watchdog, run to 600 us at
+   tt, read 0.88 V on the double layer at 400 us, 1.91 V at 500 us and 2.48 V at 600 us, still
+   rising at 5.7 mV/us, with 24.8 nC delivered (extracted core, other blocks schematic). Cause:
+   a phase ends only on a clock edge. Fix: the clock watchdog and the sequencer's fault response.
+   The cutoff bench at tt now reads 2.78 nC and 0.278 V when SD has closed, 1.55 us after the
+   last edge, with the current below 1 uA 35 ns after the fault (extracted core, other blocks
+   schematic).
+2. The plan's counter check, remaining above the state's width less one, misses a flip that
+   stays below the width. With it the logic bench's case "remaining bit 4 set at clock 31 (9 to
+   25)" ran the phase 16 clocks long. Fix: a second counter runs up beside remaining and their
+   sum must equal the width less one on every clock, which catches any single flip of either.
+3. The first cut stopped the transient at fast, 0 C and 1.08 V when the comparator tripped
+   (timestep too small on iref). Cause: the comparator's output swing reached P_ref's gate
+   through its load copy. Fix: the watchdog's copies take their gate through 100 kOhm of rppd.
+4. The fault latch flipped with its set input low at the comparator's crossing: at tt the trip
+   read 1.422 us in one start and 1.464 us in the other, and with 0.2 pF on both latch nodes
+   fast, 0 C and 1.32 V still read 1.135 against 1.190 us (block bench). Cause: a Newton step of
+   the transient landed in the latch's other state; with a smaller time step both starts read
+   1.471 us. Fix: 0.2 pF on each latch node and feedback devices 2 um long, so the set path
+   alone can flip the latch.
+5. The first cut reset C_t with a 20 ns one-shot, an XOR of tick and a copy delayed in an rppd
+   and MIM stage. In the channel each tick edge then cost about 180 extra time steps: 219 a
+   clock in the phase against 36 with tick left unconnected (scratch runs of the cutoff deck to
+   330 us at tt). The pulse bench did not finish within signoff's 30 minutes, and the cutoff
+   bench took 12 minutes. An ideal bias for the watchdog changed nothing, so the cost was its
+   own edges, not coupling into I_ref. Fix: two capacitors take turns, so a tick edge starts a
+   ramp from zero without a one-shot; the channel then takes about 150 steps a clock in the
+   phase. A version that emptied the resting capacitor with a current sink along a ramp took
+   147 and was not kept. The pulse bench takes about 15 minutes at tt on a shared machine, and
+   the cutoff bench 6 minutes.
+6. The first cutoff deck printed the time of the fault as its fault figure. Cause: in a control
+   line ngspice takes `>` as output redirection, so `let fault = t_fault > 0` assigned t_fault
+   and wrote a file named 0. Fix: the comparisons in the control sections use `if`.
+7. The flow's timing report showed 21 unannotated drivers, the clock tree's dummy loads
+   (clkload0 to clkload20), whose outputs float and so have no parasitics. Fix: the tree is
+   built with `-dont_use_dummy_load`. A false path from `fault` then left the first
+   synchroniser flop's D pin unconstrained; the false path now covers hold only, so the forcing
+   gates keep a setup requirement. The script withholds its figures on either finding, and a
+   planted SPEF with one net removed made it exit with "figures withheld".
