@@ -6,7 +6,7 @@ CONFIG := signoff/junstim.toml
 
 all: build
 
-HV_BENCHES := stress powerup
+HV_BENCHES := stress powerup cutoff
 
 build: $(HV_BENCHES:%=build/hv_save_%.spice) layout
 	$(MAKE) -C logic cosim
