@@ -198,15 +198,18 @@ stops before the low side opens, and no electrode goes below ground.
 | the same, fault to the current below 1 uA, and to the low side open | 35 and 199 ns (tt), 37 and 160 ns (slow), 38 ns and 1.38 us (fast) | extracted, cutoff bench |
 | the same, largest HV terminal pair from 150 us | 2.746 V (tt), 2.814 V (slow), 2.804 V (fast) | extracted, cutoff bench |
 | the same, clock stopped low, tt | 2.778 nC, `fault` raised | extracted, cutoff bench |
-| `rst_n` low after edge 25 of the same phase, clock running, tt: charge, lowest electrode, largest HV pair | 2.655 nC, 1.655 V, 2.746 V | extracted, cutoff bench |
-| `rst_n` low, to the current below 1 uA and to the low side open, tt | 35 and 202 ns | extracted, cutoff bench |
+| `rst_n` low after edge 25 of the same phase, clock running: charge, lowest electrode, largest HV pair | 2.655 nC, 1.655 V, 2.746 V (tt); 2.646 nC, 1.370 V, 2.814 V (slow); 2.651 nC, 2.013 V, 2.804 V (fast) | extracted, cutoff bench (slow and fast run while designing) |
+| `rst_n` low, to the current below 1 uA and to the low side open | 35 and 202 ns (tt), 37 and 161 ns (slow), 39 ns and 1.51 us (fast) | extracted, cutoff bench (slow and fast run while designing) |
 | the same cut with the watchdog at its longest, 1.9 us, on the real-number model | 2.83 nC, 0.283 V | model, channel testbench |
 
-The watchdog's longest trip, T_trip,max, is taken as 1.9 us, the limit of its row, and the time
-from a trip to the current stopping as at most 0.3 us, against the 35 to 38 ns measured. At fast
-the low side takes over a microsecond to open, as it does at the end of every phase there, but
-the current has stopped long before and SD is already closed. For any code and widths that the charge
-limit accepts and a full scale up to 4 % high (109.2 uA):
+The bound below takes T_trip,max = 1.9 us, the limit of the watchdog's row and 8 % above the
+longest trip measured, for mismatch beyond five samples. It allows 0.3 us from a trip to the
+current stopping, against the 35 to 38 ns measured. At fast the low side takes over a microsecond
+to open, as it does at the end of every phase there, but the current has stopped long before and
+SD has already closed.
+
+For any code and widths that the charge limit accepts, and a full scale up to 4 % high
+(109.2 uA):
 
 - Clock stopped in a phase of t clocks: the phase ends within T_trip,max + 0.3 us of the last
   registered edge, so it delivers at most I·((t − 1)·T_clk + T_trip,max + 0.3 us), and no second
