@@ -23,8 +23,11 @@ XF fd o g vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * follower would otherwise drive tens of uA into XNOFF.
 XFS fd ib_zm vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Miller compensation across the g-to-y stage, nulling resistor for the zero
-XCC ocz yc cap_cmim w=48u l=48u
+* Miller compensation across the g-to-y stage, nulling resistor for the zero. 56 um sides, about
+* 4.7 pF: with the gate rails' new levels vf is lowest at fast, 85 C, where 48 um sides left
+* the loop 54 degrees at m = 7, n = 1; a longer resistor instead raised a second crossing near
+* 5 MHz at n = 15.
+XCC ocz yc cap_cmim w=56u l=56u
 XRZ o ocz vss rhigh w=0.5u l=12u
 * y to ground, so the g-to-y stage has no gain left at the follower's peaking near 30 MHz
 XCY yc vss cap_cmim w=45u l=45u
