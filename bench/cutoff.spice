@@ -31,27 +31,27 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 vddl 1k
 
-* Clock as in the pulse bench: the hold-off passes on a digital 4 MHz clock from 5 us to
-* 280.1 us, and from 280.25 us the clock is 1 MHz with 2 ns edges through 1 kOhm, rising 0.25 us
-* past each microsecond. Start comes at 300 us, so the cathodic phase begins at the edge of
-* 316.25 us and its 25th edge is at 341.25 us. The clock is gated half way through the level it
-* stops at (341.5 us high, 342 us low), so the gate makes no edge of its own.
-Vfast fast_s 0 PWL(0 0 5u 0 5.002u {vddl} 280.1u {vddl} 280.102u 0)
+* Clock as in the pulse bench: the hold-off passes on a digital 20 MHz clock from 5 us to
+* 60.1 us, and from 60.25 us the clock is 1 MHz with 20 ns edges through 1 kOhm, rising 0.25 us
+* past each microsecond. Start comes at 70 us, so the cathodic phase begins at the edge of
+* 86.25 us and its 25th edge is at 111.25 us. The clock is gated half way through the level it
+* stops at (111.5 us high, 112 us low), so the gate makes no edge of its own.
+Vfast fast_s 0 PWL(0 0 5u 0 5.002u {vddl} 60.1u {vddl} 60.102u 0)
 Afast [fast_s] [d_fast_on] fast_level
 Voscrate oscrate 0 1
-Aosc oscrate d_osc clock4
+Aosc oscrate d_osc clock20
 Agate [d_osc d_fast_on] d_fast gate
 .model fast_level adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
-.model clock4 d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=180
+.model clock20 d_osc(cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
 .model gate d_and
-Vclk clk_r 0 PWL(0 0 0.25u 0 0.252u {vddl} 0.75u {vddl} 0.752u 0 1u 0) td=280u r=0u
-Vrun run 0 PWL(0 1 {341.5u + 0.5u*(1 - stop)} 1 {341.502u + 0.5u*(1 - stop)} {reset})
+Vclk clk_r 0 PWL(0 0 0.25u 0 0.27u {vddl} 0.75u {vddl} 0.77u 0 1u 0) td=60u r=0u
+Vrun run 0 PWL(0 1 {111.5u + 0.5u*(1 - stop)} 1 {111.502u + 0.5u*(1 - stop)} {reset})
 Bclk clk_s 0 V = v(clk_r)*v(run) + {vddl*stop}*(1 - v(run))
 Rclk clk_s clk 1k
-Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl} 341.5u {vddl} 341.502u {vddl*(1 - reset)})
+Vrst rst_s 0 PWL(0 0 3u 0 3.002u {vddl} 111.5u {vddl} 111.502u {vddl*(1 - reset)})
 Rrst rst_s rst_n 1k
-Vstart start_s 0 PWL(0 0 300u 0 300.002u {vddl} 301u {vddl} 301.002u 0)
+Vstart start_s 0 PWL(0 0 70u 0 70.002u {vddl} 71u {vddl} 71.002u 0)
 Rstart start_s start 1k
 
 Xseq clk d_fast rst_n start fault busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 hs1 hs2 ls1 ls2
@@ -71,7 +71,10 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
-tran 50n 346u 0 200n uic
+* XSPICE sets trtol to 1 whenever a code model is in the netlist; the analog default of 7 gives
+* the same charges within 0.01 % in about 60 % of the time (doc/failures.md, CI time)
+set xtrtol=7
+tran 50n 116u 0 200n uic
 write hv.raw
 
 let iel = i(vel)
@@ -99,6 +102,15 @@ if t_fault > 0
   let fault = 1
 end
 print fault
+
+* A trip before the clock stops would cut a legal pulse: ARM and 25 clocks of a full-scale phase
+let t_first = -1
+meas tran t_first when v(fault)=v(mid) rise=1 td=3u
+let early_trip = 0
+if t_first > 0 and t_first < t_last
+  let early_trip = 1
+end
+print early_trip
 
 * From the fault, or from rst_n low, to the current below 1 uA and to LS1 open, its gate half
 * way from vgh to vgl
@@ -129,8 +141,8 @@ if t_r1 > 0 and t_last > 0 and t_closed > 0
   let t_phase_us = (t_last - t_r1)*1e6
 
   * lowest electrode voltage from the phase on
-  meas tran vmin1 min velmin from=$&t_r1 to=346u
-  meas tran vmin2 min velmin2 from=$&t_r1 to=346u
+  meas tran vmin1 min velmin from=$&t_r1 to=116u
+  meas tran vmin2 min velmin2 from=$&t_r1 to=116u
   let v_min = vmin1
   if vmin2 < vmin1
     let v_min = vmin2

@@ -69,20 +69,20 @@ let failed = 0
 foreach p 1 0
   alterparam pol=$p
   reset
-  tran 100n 290u 0 500n uic
-  * time constant from 80 us, once SD has closed; a constant up to the 200 us limit ends in
-  * the run
+  tran 100n 162u 0 500n uic
+  * time constant from 80 us, once SD has closed, from the decay over the next 80 us: the
+  * discharge through SD and the electrode's 10 kOhm is one exponential, so the ratio gives the
+  * constant without waiting for it to run out
   let vc = abs(v(ret) - v(dl))
   meas tran vstart find vc at=80u
-  let vend = vstart/exp(1)
-  let t_e = -1
-  meas tran t_e when vc=vend fall=1 td=80u
-  if t_e < 0
+  meas tran vstop find vc at=160u
+  if vstop > 0 and vstart > vstop
+    let tau = 80u/ln(vstart/vstop)
+    if tau > tau_worst
+      let tau_worst = tau
+    end
+  else
     let failed = 1
-  end
-  let t_e = t_e - 80u
-  if t_e > tau_worst
-    let tau_worst = t_e
   end
 end
 if failed < 1

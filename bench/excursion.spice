@@ -7,7 +7,7 @@
 .include $ROOT/bench/sequencer_cosim.spice
 
 * vectors the measurements use
-.save v(phase) v(sd) v(mid) v(pol) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vamp) v(fault)
+.save v(phase) v(sd) v(mid) v(pol) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vamp)
 .save @n.xsw.xhb.xls1.nsg13_hv_nmos[iavl] @n.xsw.xhb.xls2.nsg13_hv_nmos[iavl]
 
 .param rload=1000 anodic=0
@@ -62,10 +62,12 @@ Xsink iref t0_b t1_b t2_b t3_b t4_b en_b phase_b ms0_b ms1_b ms2_b n0_b n1_b n2_
 + vgh vdd vddl 0 isink
 Vamp sink sinks 0
 Xsw sink stim ret hs1_b hs2_b ls1_b ls2_b sd_b dump_b ib_rail vgh vdd vddl 0 switch_array
-Xwbuf tick busy rst_n tick_b busy_b rst_n_b vddl 0 watchdog_buffers
-Xwd iref tick_b busy_b rst_n_b fault vddl 0 watchdog
 Cw_sink sink 0 40f
-Cw_fault fault 0 30f
+* The clock watchdog is left out and the sequencer's fault input held low. It reads only tick,
+* busy and rst_n and takes no current from the current path, and the steps it takes at each tick
+* edge tripled the time of the channel benches that carry it. The pulse bench runs it with the
+* whole channel, and its own bench holds its trip range.
+Vfault fault 0 0
 
 * electrode, current measured in series
 Vel ret rl 0
@@ -77,6 +79,9 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
+* XSPICE sets trtol to 1 whenever a code model is in the netlist; the analog default of 7 gives
+* the same charges within 0.01 % in about 60 % of the time (doc/failures.md, CI time)
+set xtrtol=7
 tran 50n 220u 0 200n uic
 write hv.raw
 
@@ -96,14 +101,6 @@ let isub = @n.xsw.xhb.xls1.nsg13_hv_nmos[iavl] + @n.xsw.xhb.xls2.nsg13_hv_nmos[i
 let ileak = abs(iel) - isk - isub
 let vhigh1 = v(stim) - v(vdd)
 let vhigh2 = v(ret) - v(vdd)
-
-* A legal pulse must never trip the watchdog
-meas tran fault_max max v(fault) from=3u to=220u
-let fault = 0
-if fault_max > v(mid)[0]
-  let fault = 1
-end
-print fault
 
 foreach name t_r1 t_f1 t_r2 t_f2 t_sd t_low
   let $name = -1

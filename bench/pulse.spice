@@ -11,7 +11,7 @@
 .save v(qnom) v(busy) v(phase) v(sd) v(mid) v(vdd) v(stim) v(ret) v(dl) i(vel) i(vdd) i(vddl)
 .save v(fault)
 
-.param rload=10000 anodic=0 mcode=7 ncode=15
+.param rload=10000 anodic=0 mcode=7 ncode=15 wd=0
 
 * supplies ramp up from zero over 2 us
 Vdd vdd 0 PWL(0 0 2u {vdd})
@@ -54,8 +54,14 @@ Xseq clk d_fast rst_n start fault busy refused en phase ms2 ms1 ms0 n3 n2 n1 n0 
 + sd dump tick vddl 0 sequencer_cosim
 + anodic_first={anodic} mcode={mcode} ncode={ncode} t_cath=50 t_ip=10 t_anod=50 t_dis=20
 
+* The clock watchdog sees tick and busy only with wd = 1, the row that no legal pulse trips it.
+* With wd = 0 both stay low, which holds its capacitors empty: it draws its bias as always and
+* cannot trip. Each tick edge costs the channel about 50 time steps, which nearly tripled this
+* bench's time, and the watchdog takes no current from the current path.
+Btick tick_w 0 V = {wd}*v(tick)
+Bbusy busy_w 0 V = {wd}*v(busy)
 Xdut iref stim ret t0 t1 t2 t3 t4 en phase ms0 ms1 ms2 n0 n1 n2 n3 hs1 hs2 ls1 ls2 sd dump
-+ tick busy rst_n fault vdd vddl 0 junstim
++ tick_w busy_w rst_n fault vdd vddl 0 junstim
 
 * nominal phase charge in nC, read by the measurements
 Vqnom qnom 0 {mcode*ncode*0.05}
@@ -70,6 +76,9 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
+* XSPICE sets trtol to 1 whenever a code model is in the netlist; the analog default of 7 gives
+* the same charges within 0.01 % in about 60 % of the time (doc/failures.md, CI time)
+set xtrtol=7
 tran 50n 220u 0 200n uic
 write hv.raw
 

@@ -86,7 +86,6 @@ Cdl dl stim 1n
 * faradaic leak of the electrode, which also gives stim a DC path
 Rf dl stim 10G
 
-.options trtol=1
 .control
 set num_threads=1
 set filetype=binary

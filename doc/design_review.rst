@@ -356,8 +356,9 @@ shortest run that shows the fault and the repair in ``doc/failures.md``.
      - vgh comes from an NMOS diode under a PMOS diode and V_stack from two PMOS diodes, each near
        its zero-TC point at 1 uA: vgh 2.44 to 2.75 V and vf 2.52 to 2.86 V over every process
        corner, 0 and 85 C and both ends of both supplies.
-     - ``stress_hv_vmax`` at tt, slow and fast, ``stress_hv_vmax_slow_hot`` and
-       ``stress_hv_vmax_fast_cold``; bench ``rails`` over the 24 conditions.
+     - ``stress_hv_vmax`` at fast, ``stress_hv_vmax_slow_hot`` and ``stress_hv_vmax_fast_cold``,
+       the ``powerup_hv_vmax`` rows alike; ``make hvrange`` over 40 conditions (doc/hv_range.md);
+       bench ``rails`` over the 24 conditions.
    * - 30
      - No HV row ran with mismatch, and the rails came from about 1 uA through small mirrors: 22 to
        25 mV sigma on vgh, vf and V_stack (bench ``rails``, 10 samples, slow, 85 C, 3.6 V).
@@ -390,6 +391,58 @@ shortest run that shows the fault and the repair in ``doc/failures.md``.
      - The supply regulator refers to vq, a copy of the vgh shunt that carries no switching load:
        0.15 pC at tt.
      - ``net_charge``, ``net_charge_stretch``, ``excursion_net_charge``.
+   * - 41
+     - A stopped or slowed clock held a phase on, since a phase ends only on a clock edge: a clock
+       held high after edge 25 of a full-scale phase at 10 kOhm + 10 nF put 24.8 nC and 2.48 V on
+       the double layer by 600 us (cutoff deck without the watchdog, tt).
+     - serious
+     - A clock watchdog with its own time base (two timing capacitors that ``tick`` resets in
+       turn, T_trip 1.14 to 1.76 us), the pin ``fault`` and the sequencer's response: the phase
+       ends, the bridge goes to DIS, the second phase is skipped and ``fault`` holds until reset.
+       The datasheet states the clock range (0.98 to 1.02 MHz) and the bound.
+     - ``cutoff_charge`` (at most 2.97 nC) at tt, slow and fast, ``cutoff_fault``,
+       ``cutoff_charge_clock_low``, ``cutoff_hv_vmax``; the watchdog rows over 0 and 85 C and both
+       VDDL ends with 5 samples; ``pulse_no_fault`` and ``cutoff_no_early_trip``; ``logic_bench``.
+   * - 42
+     - The m-DAC's source switches returned through Metal1 tie rails about 180 um long: +1.43 to
+       +1.69 % copy error with the drawn rails as resistors, which the capacitance-only extraction
+       could not show.
+     - serious
+     - Straps of Metal1 and Metal2, 4 um wide, tied at both ends and the centre; M1 returns on its
+       own lines to ``vss_m1``. core_copy reads M1 in its own branch with every drawn return wire
+       as a resistor at worst-case metal.
+     - ``core_copy`` at m = 1 and m = 7 in ``signoff/core.toml`` (-0.076 to +0.090 %).
+   * - 43
+     - M1 and bit 0 of the m-DAC and bit 0 of the n-DAC were off their arrays' centres (M1 by
+       19.9 um).
+     - serious
+     - Half units in the rows 2 2 1 M 0 1 2 2 and 2 2 1 0 M 1 2 2; the n-DAC's bit 0 between the
+       halves of N_ref. ``make layout`` prints each group's centroid, within 2 nm of the centre.
+     - ``make layout`` (run by CI's build); ``core_copy`` at m = 1.
+   * - 44
+     - The model agreement was judged at one point, where the trim and output-resistance terms
+       vanish; the switch resistances were fixed numbers.
+     - moderate
+     - The model bench compares trim codes 0 and 31, the sink at 0.3 and 1.0 V and the pulse
+       bench's phase charge, and measures the bridge's switch resistances.
+     - ``model_agreement`` and ``model_agreement_law`` (at most 1 %).
+   * - 45
+     - Lesser items: the bridge block benches read HV pairs with no row; the 10 kOhm pulse rows ran
+       one polarity; the settle window started 2 us after the phase edge unexplained; XPY's n-well
+       sat on vgh below vref's idle level; a reset in mid-phase was not run on transistors; the
+       logic bench's random section accepted 26 of 400 starts; the flow's annotation and endpoint
+       reports were not enforced; the n-DAC's dummy count and the dummy-row spacing differed from
+       the drawing.
+     - minor
+     - The block benches' HV readers are dropped (the stress, power-up and cutoff benches read
+       every HV pair); ``make polarity`` records both polarities of the pulse and excursion
+       benches; the settle bench prints the time from the phase edge into the 1 % band; XPY's
+       n-well is on vf; a reset after edge 25 of a phase is run on the channel; the random section
+       waits for the running charge to clear (309 of 400 accepted); the flow withholds its figures
+       on either report; the schematics list the dummies as drawn and the dummy rows sit at the
+       unit pitch.
+     - ``settle_entry``; ``reset_cut_v_min`` and ``reset_cut_hv_vmax``; ``logic_bench``;
+       ``flow_*``; doc/polarity.md; the ``ndac_bit3_unit_missing`` fault on the drawing.
 
 Review of the phase limit and the new gate rails
 ------------------------------------------------

@@ -38,6 +38,16 @@ simulations at the corner named.
    loop gain peak back above 0 dB at 3.6 MHz (bench stb). Fix: a 2u/2u pair, which lowers the OTA's
    transconductance, a 48 um square Miller capacitor and a 2u/1u follower at 6 uA: at least 64
    degrees at every code, load and corner on the schematic (bench stb at tt, slow and fast).
+5. The last CI run, on the channel with the new gate rails, failed phase_margin_zm: 54.47 degrees at
+   fast, m = 7, n = 1, 10 kOhm, against 55 (`signoff sim signoff/junstim.toml stb --corner fast
+   --at mcode=7 --at ncode=1 --at rload=10000 --at dlpath=1`, extracted core, other blocks
+   schematic). Cause: with the diode-stack rails vf sits lowest at fast and 85 C, 2.42 V here, and
+   the loop's second pole moves in; with vf forced from an ideal source the same point read 55.6
+   degrees at 2.42 V, 56.8 at 2.6 V and 68.6 at 2.8 V. A nulling resistor of 24 squares instead of
+   12 read 65.5 degrees there, but raised a second crossing near 5 MHz at n = 15 (25 degrees at
+   slow, 37 at tt). Fix: the Miller capacitor's sides grow from 48 to 56 um. The stb rows then read
+   at least 60.4 degrees (fast), 71.5 (tt) and 79.9 (slow) over every code and load, and start-up
+   at slow, m = 7, n = 15 takes 8.98 us against 6.85 us before (limit 12 us).
 
 ## Supply current in DIS (pulse, row supply_current)
 
