@@ -79,9 +79,10 @@ Rf dl stim 10G
 .control
 set num_threads=1
 set filetype=binary
-* XSPICE sets trtol to 1 whenever a code model is in the netlist; the analog default of 7 gives
-* the same charges within 0.01 % in about 60 % of the time (doc/failures.md, CI time)
-set xtrtol=7
+* XSPICE sets trtol to 1 whenever a code model is in the netlist. 3 reads the same charges
+* within 0.01 % in about 60 % of the time; the analog default of 7 stopped runs at slow with a
+* time step too small when the floating shifters flip during power-up (doc/failures.md, CI time)
+set xtrtol=3
 tran 50n 220u 0 200n uic
 write hv.raw
 

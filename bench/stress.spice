@@ -86,6 +86,9 @@ Cdl dl stim 1n
 * faradaic leak of the electrode, which also gives stim a DC path
 Rf dl stim 10G
 
+* trtol 3 reads the same figures as 1 in 60 % of the time; the default of 7 stopped some mismatch
+* samples with a time step too small in the second pulse (doc/failures.md, CI time)
+.options trtol=3
 .control
 set num_threads=1
 set filetype=binary

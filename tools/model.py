@@ -658,8 +658,11 @@ def phase_run(folder, header, netlist, events, window):
           "power-up", flush=True)
     control = ["save i(vel)", f"tran 50n {stop:.6g} 0 {PHASE_MAX_STEP_S:.6g} uic",
                "wrdata phase.txt i(vel)"]
+    # With the default trtol of 7 the run stopped (time step too small) at the low side's
+    # turn-on in the copy with the n-DAC fault planted; 3 passes it in about 1.5 times the time.
     trim.simulate(deck("one cathodic phase through the bridge", header, netlist,
-                       phase_circuit(events), control, nodeset=[], fallback=False),
+                       phase_circuit(events), control, nodeset=[], fallback=False,
+                       options="trtol=3"),
                   folder, "phase")
     samples = [(row[0], row[1]) for row in read_columns(folder / "phase.txt")]
     return phase_charge(samples, *window)

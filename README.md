@@ -197,11 +197,14 @@ signoff/, which prints the pending list at the end):
 
 `.ci/run` installs what it needs, runs `make test` and prints its wall time and CPU time. `make
 trim` runs the trim search at typical, `make layout` draws the core, `make flow` places and routes
-the sequencer, `make lowcode` runs the pulse bench at m = n = 1, and two records too long for CI
+the sequencer, `make lowcode` runs the pulse bench at m = n = 1, and four records too long for CI
 are make targets: `make crossings` runs each block's
 shortest bench at the crossings of the corners and writes doc/crossings.md (about 80 minutes on two
-cores), and `make linearity` runs the model bench at tt, slow and fast and the model over every
-product and trim code, and writes doc/linearity.md (about 5 minutes on three cores). The datasheet,
+cores), `make hvrange` runs the stress and power-up benches at 40 conditions (every process corner,
+0 and 85 C, both ends of both supplies) and writes doc/hv_range.md (about two CPU hours), `make
+polarity` runs the pulse and excursion benches in both polarities at tt, slow and fast and writes
+doc/polarity.md, and `make linearity` runs the model bench at tt, slow and fast and the model over
+every product and trim code, and writes doc/linearity.md (about 5 minutes on three cores). The datasheet,
 doc/datasheet.md, is the user guide: pins, timing, the charge limit, power-up, the trim procedure,
 every figure and the area.
 

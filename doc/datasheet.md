@@ -188,7 +188,7 @@ stops before the low side opens, and no electrode goes below ground.
 
 | figure | value | basis |
 | --- | --- | --- |
-| T_trip after the last tick edge, tt, slow and fast, 0 and 85 C, VDD 3.0 and 3.6 V, VDDL 1.08 and 1.32 V, 5 samples, both capacitors, from zero bias | 1.139 to 1.761 us | schematic, watchdog bench |
+| T_trip after the last tick edge, tt, slow and fast, 0 and 85 C, VDDL 1.08 and 1.32 V, 5 samples, both capacitors, from zero bias (VDD reaches none of its devices: 3.0 and 3.6 V read the same figures at slow, 0 C) | 1.139 to 1.761 us | schematic, watchdog bench |
 | T_trip at tt, same conditions | 1.390 to 1.465 us | schematic, watchdog bench |
 | voltage a capacitor starts its ramp from, against V_th | 0.07 % at most | schematic, watchdog bench |
 | supply current of the watchdog, tt | 1.5 uA | schematic, watchdog bench |
@@ -196,7 +196,7 @@ stops before the low side opens, and no electrode goes below ground.
 | the same, double layer when SD has closed | 0.278 V (tt), 0.280 V (slow), 0.275 V (fast) | extracted, cutoff bench |
 | the same, last registered edge to SD closed | 1.55 us (tt), 1.86 us (slow), 1.27 us (fast) | extracted, cutoff bench |
 | the same, fault to the current below 1 uA, and to the low side open | 35 and 199 ns (tt), 37 and 160 ns (slow), 38 ns and 1.38 us (fast) | extracted, cutoff bench |
-| the same, largest HV terminal pair from 150 us | 2.746 V (tt), 2.814 V (slow), 2.804 V (fast) | extracted, cutoff bench |
+| the same, largest HV terminal pair from 60 us | 2.746 V (tt), 2.814 V (slow), 2.804 V (fast) | extracted, cutoff bench |
 | the same, clock stopped low, tt | 2.778 nC, `fault` raised | extracted, cutoff bench |
 | `rst_n` low after edge 25 of the same phase, clock running: charge, lowest electrode, largest HV pair | 2.655 nC, 1.655 V, 2.746 V (tt); 2.646 nC, 1.370 V, 2.814 V (slow); 2.651 nC, 2.013 V, 2.804 V (fast) | extracted, cutoff bench (slow and fast run while designing) |
 | `rst_n` low, to the current below 1 uA and to the low side open | 35 and 202 ns (tt), 37 and 161 ns (slow), 39 ns and 1.51 us (fast) | extracted, cutoff bench (slow and fast run while designing) |
