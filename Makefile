@@ -44,8 +44,8 @@ pytest:
 
 pulse: build
 	python3 -m pip install -q --no-cache-dir numpy matplotlib
-	-signoff sim $(CONFIG) pulse --corner tt
-	python3 tools/pulse_report.py build/signoff/junstim.sim.pulse/spec/pulse/tt doc/pulse.png
+	-signoff sim $(CONFIG) pulse --corner tt --at wd=0
+	python3 tools/pulse_report.py build/signoff/junstim.sim.pulse/spec/pulse/tt_wd_0.0 doc/pulse.png
 
 trim:
 	signoff sim $(CONFIG) trim --corner tt
@@ -57,7 +57,7 @@ crossings: build
 hvrange: build
 	python3 tools/hv_range.py
 
-# Both polarities of the pulse and excursion benches at three corners, about an hour.
+# Both polarities of the pulse and excursion benches at three corners, about 40 CPU minutes.
 polarity: build
 	python3 tools/polarity.py
 
@@ -68,9 +68,9 @@ flow:
 # locked net-charge row, written for full scale, misses at this code and makes signoff exit
 # non-zero, so the figures are read from the run itself, which fails if they are missing.
 lowcode: build
-	-signoff sim $(CONFIG) pulse --corner tt --at mcode=1 --at ncode=1 --out build/signoff/lowcode
+	-signoff sim $(CONFIG) pulse --corner tt --at mcode=1 --at ncode=1 --at wd=0 --out build/signoff/lowcode
 	grep -E "^(q_cath_nc|q_anod_nc|q_err_pct|net_pct|net_pc) = " \
-	  build/signoff/lowcode/spec/pulse/tt_mcode_1.0_ncode_1.0/run.log | tee build/lowcode.txt
+	  build/signoff/lowcode/spec/pulse/tt_mcode_1.0_ncode_1.0_wd_0.0/run.log | tee build/lowcode.txt
 	test $$(wc -l < build/lowcode.txt) -eq 5
 
 # Model parameters of one corner from its block simulations. A missed row still leaves them.

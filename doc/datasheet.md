@@ -194,12 +194,13 @@ stops before the low side opens, and no electrode goes below ground.
 | supply current of the watchdog, tt | 1.5 uA | schematic, watchdog bench |
 | clock stopped high after edge 25 of a full-scale cathodic phase of 50, 10 kOhm + 10 nF: charge until SD closes | 2.778 nC (tt), 2.798 nC (slow), 2.748 nC (fast), against 2.97 nC | extracted, cutoff bench |
 | the same, double layer when SD has closed | 0.278 V (tt), 0.280 V (slow), 0.275 V (fast) | extracted, cutoff bench |
-| the same, last registered edge to SD closed | 1.55 us (tt), 1.86 us (slow), 1.27 us (fast) | extracted, cutoff bench |
+| the same, a trip before the clock stops (ARM and 25 clocks of the phase) | none at tt, slow and fast | extracted, cutoff bench |
+| the same, last registered edge to SD closed | 1.56 us (tt), 1.87 us (slow), 1.28 us (fast) | extracted, cutoff bench |
 | the same, fault to the current below 1 uA, and to the low side open | 35 and 199 ns (tt), 37 and 160 ns (slow), 38 ns and 1.38 us (fast) | extracted, cutoff bench |
-| the same, largest HV terminal pair from 60 us | 2.746 V (tt), 2.814 V (slow), 2.804 V (fast) | extracted, cutoff bench |
+| the same, largest HV terminal pair from 60 us | 2.746 V (tt), 2.815 V (slow), 2.804 V (fast) | extracted, cutoff bench |
 | the same, clock stopped low, tt | 2.778 nC, `fault` raised | extracted, cutoff bench |
-| `rst_n` low after edge 25 of the same phase, clock running: charge, lowest electrode, largest HV pair | 2.655 nC, 1.655 V, 2.746 V (tt); 2.646 nC, 1.370 V, 2.814 V (slow); 2.651 nC, 2.013 V, 2.804 V (fast) | extracted, cutoff bench (slow and fast run while designing) |
-| `rst_n` low, to the current below 1 uA and to the low side open | 35 and 202 ns (tt), 37 and 161 ns (slow), 39 ns and 1.51 us (fast) | extracted, cutoff bench (slow and fast run while designing) |
+| `rst_n` low after edge 25 of the same phase, clock running: charge, lowest electrode, largest HV pair | 2.653 nC, 1.668 V, 2.746 V (tt); 2.646 nC, 1.370 V, 2.814 V (slow); 2.651 nC, 2.013 V, 2.804 V (fast) | extracted, cutoff bench (slow and fast run while designing, on the 346 us timeline and before the Z_m capacitor grew) |
+| `rst_n` low, to the current below 1 uA and to the low side open | 35 and 202 ns (tt), 37 and 161 ns (slow), 39 ns and 1.51 us (fast) | extracted, cutoff bench (slow and fast run while designing, on the 346 us timeline and before the Z_m capacitor grew) |
 | the same cut with the watchdog at its longest, 1.9 us, on the real-number model | 2.83 nC, 0.283 V | model, channel testbench |
 
 The bound below takes T_trip,max = 1.9 us, the limit of the watchdog's row and 8 % above the
@@ -459,9 +460,14 @@ Electrode current and voltages of the full-scale pulse at tt, 10 kOhm + 10 nF, m
 
 ## Known limitations
 
-- The two high sides conduct together for a few nanoseconds at the swap between the phases, about
-  2 pC at 1 kOhm (bridge bench).
-- The supply current reads 51.4 uA at tt against a design aim of 50 uA (the limit is 60 uA). The
-  watchdog adds 1.5 uA, and the pulse bench read 56.9 uA at tt with it while it was designed.
-- The watchdog is not drawn, and its figures come from its schematic.
+- The supply current reads SUPPLY uA at tt against a design aim of 50 uA (the limit is 60 uA): the
+  gate rails' feed, the regulator's reference and the watchdog add to the plan's budget.
+- The sink-side low switch works as a cascode while its electrode is above VDD, and at 1 kOhm its
+  impact ionization passes about 0.1 to 0.2 pC from the electrode to the substrate in the second
+  phase (`isub_pc` of the excursion bench); the net-charge rows include it.
+- A clock between its legal range and T_trip is caught only by the charge bound of the phase
+  limit; the HV terminal pairs are not held within 3.0 V in that case.
+- The watchdog and every block but the core are not drawn, and their figures come from their
+  schematics.
+- The output resistance with the sink at 0.2 V misses the stretch row of 4 MOhm at fast.
 - ngspice gives no noise in transient, and no noise figure is given.

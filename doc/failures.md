@@ -486,3 +486,50 @@ simulations at the corner named.
    synchroniser flop's D pin unconstrained; the false path now covers hold only, so the forcing
    gates keep a setup requirement. The script withholds its figures on either finding, and a
    planted SPEF with one net removed made it exit with "figures withheld".
+
+## CI time (every bench)
+
+1. The last CI run took 2956 s of wall time, against the 30 minutes it must keep on 8 cores, and
+   its junstim configuration failed on phase_margin_zm (see the Z_m section). Single runs timed on
+   this machine with seven other simulations beside them (CPU seconds, `signoff sim` with one row's
+   conditions): pulse 860 at tt, excursion 852, cutoff 380 a run (346 us of transient), stress 246,
+   settle 93 a sample, startup 61, powerup 50, stb 44, swap 30, rout 15, discharge 147 at tt, trim
+   about 8 a condition and 40 a search, watchdog 11. The watchdog cost most: each tick edge takes
+   about 50 time steps (a 1 MHz tick on the watchdog alone: 1,099 steps in 10 us against 50 with
+   tick held), and the channel takes about 40 ms a step. Time steps 30 ns slower at the tick edges
+   and hold switches five times weaker did not change that count (1,096 and 1,132).
+2. Kept:
+   - The cosimulated benches run with trtol 3 instead of the 1 that XSPICE sets: the pulse bench at
+     tt reads 5.254454 and 5.254362 nC against 5.254466 and 5.254360 nC, 0.149 against 0.152 pC
+     net and 56.97 against 56.99 uA; the cutoff bench 2.777588 against 2.777638 nC; the excursion
+     bench 5.98 against 6.00 nA. The stress bench takes trtol 3 too, with the same figures at fast
+     (0.5585 V, 2.8035 V). The analog default of 7 was tried first, and in the full run (`make
+     signoff`) it stopped the pulse, excursion and cutoff runs at slow at 18 to 19 us, when the
+     floating shifters flip while the gate rails charge, and four stress samples in the second
+     pulse, all with a time step too small; a larger Newton limit (itl4 40 and 100) did not help.
+   - The excursion bench leaves the watchdog out: at tt its off-switch current, peak, net charge
+     and swap charge moved by 0.03 nA, 0.1 mV, 0.003 pC and 0.001 pC from the run with the
+     watchdog (that run with trtol 1, this one with 7), in a quarter of the time. The pulse bench lets
+     the watchdog see tick and busy only for the row that no legal pulse trips it (at tt).
+     cutoff_no_early_trip holds the same at every corner over ARM and 25 clocks of a phase.
+   - The cutoff bench runs on the pulse bench's timeline, 116 us instead of 346 us: 5,865 time
+     points instead of 7,623, with the same figures at tt.
+   - The watchdog rows sweep VDDL and temperature but not VDD: at slow, 0 C and 1.08 V, VDD 3.0 and
+     3.6 V gave the same figures in all ten runs.
+   - The discharge bench takes the time constant from the decay over 80 us (103.6 us at tt)
+     instead of waiting for 1/e; the stability sweeps start at 1 kHz.
+   - stress_v_peak and powerup_hv_vmax run at fast alone beside the sampled rows at the worst
+     conditions.
+3. Tried and not kept:
+   - A 200 ns step limit in the settle and startup benches (60 % of the time with the same figures
+     in one run) stopped five of ten settle samples at slow with a time step too small at 17.5 us,
+     where the floating shifters flip, and the startup bench at slow likewise at 18 us; 2 pF on
+     the iref pin (settle), rshunt 1e12 and gmin 1e-11 (startup) did not help.
+   - reltol 1e-3 stopped the stress bench at 14 us; 3e-4 ran it in 70 % of the time with the same
+     figures but stopped the cutoff bench at 17 us.
+   - The trim's conditions from an operating point with the 27 C solution as nodeset took 6.6 s
+     against 7.3 s for the 20 us settle, both by gmin stepping.
+   - Ten points a decade in the stability sweeps took as long as twenty: each ac analysis solves
+     the operating point again by gmin stepping, which costs more than the sweep; noopiter changed
+     nothing.
+   - A 200 ns step in the watchdog bench took 11.3 s against 11.6 s.
