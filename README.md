@@ -70,84 +70,98 @@ channel simulates its extracted netlist (capacitance only).
 
 ## Results
 
-The table below is the report of `signoff run signoff/junstim.toml` in the CI run of commit 205d01e
-on a clean clone (8 cores): 1529 s of wall time (25 minutes) and 2.62 hours of CPU time for the
-whole of `.ci/run`. Every transistor figure simulates the channel with the drawn core extracted
-(capacitance only) and every other block on its schematic. The model rows come from the
-real-number model with parameters from those simulations at the same corner, the logic rows from
-the Icarus testbenches, and the flow rows from the sequencer placed and routed by the stock
-OpenROAD flow and timed at the slow and fast corners with a 5 % derate. `signoff run
-signoff/core.toml` passes in the same run, with the core's copy error (−0.007 to 0.004 %, M1 then
-read by a replica at ideal ground) as its own row. Both configurations end in SIGNOFF PASS, and the pending list is empty. The four planted
-faults are caught: Z_m's inputs swapped (output resistance), one n-DAC unit of bit 3 left out
-(the model's DNL, 0.99 LSB), the running charge compared one unit late (39,478 failures
-in the logic benches), and an m-DAC switch on the wrong select line (LVS of the core).
+The table below is the report of `signoff run signoff/junstim.toml` in a run of `.ci/run` on a
+clean clone of commit bc3b4e9 on this machine (8 cores): 1315 s (22 minutes) of wall time and
+2.12 hours of CPU time (126 min 9 s user, 1 min 13 s system) for the whole of `.ci/run` (`times`
+at its end). `python3 tools/results_table.py
+build/signoff/junstim/report.json` writes the table from that run's report. Every transistor figure
+simulates the channel with the drawn core extracted (capacitance only) and every other block on its
+schematic; the watchdog and swap rows simulate their blocks alone on their schematics. The model
+rows come from the real-number model with parameters from those simulations at the same corner,
+the logic rows from the Icarus testbenches, and the flow rows from the sequencer placed and routed
+by the stock OpenROAD flow and timed at the slow and fast corners with a 5 % derate. `signoff run
+signoff/core.toml` passes in the same run, with the core's copy error at m = 1 and m = 7 (M1 and M2
+read in their own returns, with the drawn return wires at worst-case metal) as its own row. Both
+configurations end in SIGNOFF PASS, and the pending list is empty. The four planted faults are
+caught: Z_m's inputs swapped (output resistance), one n-DAC unit of bit 3 left out (the model's
+DNL), the running charge compared one unit late (the logic bench), and an m-DAC switch on the wrong
+select line (LVS of the core).
+
+Mismatch samples run at the corners a row names, with fixed seeds. The HV rows run at fast and,
+with five samples each, at slow devices with 85 C and fast devices with 0 C, both at VDD 3.6 V and
+VDDL 1.32 V, the worst conditions of `make hvrange` (doc/hv_range.md, recorded at commit bf9ec71,
+before the Z_m capacitor grew and before the stress bench took trtol 3; at fast the stress bench
+reads 2.8035 V both then and now). The pulse rows run cathodic-first and the excursion rows in both
+polarities at fast; `make polarity` (doc/polarity.md) reads the two polarities within 0.042 % of
+each other at tt, slow and fast.
 
 | row | limit | worst (where) | range | basis | status |
 | --- | --- | --- | --- | --- | --- |
-| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.7231 % (slow temp=0 vdd=3.0 vddl=1.08 sample 3) | -0.7231 to 0.4715 | extracted core, other blocks schematic | met |
-| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.155 % (slow, 3sigma of 30 samples) | -3.4051 to 3.155 | extracted core, other blocks schematic | met |
-| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.19324 % (slow sample 9) | 0.14075 to 0.19324 | extracted core, other blocks schematic | met |
-| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 8.9173 MOhm (fast) | 8.9173 to 16.586 | extracted core, other blocks schematic | met |
-| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.1053 MOhm (fast) | 1.1053 to 4.0124 | extracted core, other blocks schematic | missed (stretch) |
-| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | met |
-| net charge, stretch | ≤ 0.03 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | missed (stretch) |
-| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.10099 % (tt) |  | extracted core, other blocks schematic | met |
-| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.29371 % (slow) | 0.030171 to 0.29371 | extracted core, other blocks schematic | met |
-| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 51.411 uA (tt) |  | extracted core, other blocks schematic | met |
-| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.637 deg (fast mcode=1 ncode=1 rload=1000) | 64.637 to 70.807 | extracted core, other blocks schematic | met |
-| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.135 deg (fast mcode=7 ncode=1 rload=10000) | 64.135 to 107.12 | extracted core, other blocks schematic | met |
-| from enable to within 1 % of the final output current | ≤ 12 us | 6.8504 us (slow mcode=7 ncode=15) | 2.2637 to 6.8504 | extracted core, other blocks schematic | met |
-| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
-| self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
-| unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
-| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 293.26 ns |  | routed sequencer | met |
-| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 297.11 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.361 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.124 ns |  | routed sequencer | met |
-| routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
-| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
-| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
-| largest V_GS, V_GD, V_GB or V_DS of any HV device from IDLE through the pulse and back to IDLE | ≤ 3 V | 2.9572 V (fast) | 2.8047 to 2.9572 | extracted core, other blocks schematic | met |
-| off high side and SD current while the electrode is above VDD, 1 kOhm + 10 nF, full scale | ≤ 10 nA | 3.6708 nA (fast anodic=0) | 0.30365 to 3.6708 | extracted core, other blocks schematic | met |
-| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52596 V (tt anodic=0) | 0.52403 to 0.52596 | extracted core, other blocks schematic | met |
-| net charge before passive discharge, 1 kOhm + 10 nF, full scale | ≤ 0.1 % | 0.036765 % (fast anodic=1) | 0.032422 to 0.036765 | extracted core, other blocks schematic | met |
-| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF, both polarities | ≤ 200 us | 104.18 us (slow) | 102.84 to 104.18 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage in DIS with 0.5 V left on the double layer | ≤ 3 V | 2.9462 V (fast) | 2.7931 to 2.9462 | extracted core, other blocks schematic | met |
-| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 66.446 deg (tt mcode=7 ncode=1 rload=10000) | 66.446 to 81.749 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage with en low and through start-up, codes 1 to 105 | ≤ 3 V | 2.8913 V (fast mcode=1 ncode=1) | 2.7527 to 2.8913 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8909 V (fast) | 2.7411 to 2.8909 | extracted core, other blocks schematic | met |
-| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) |  | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage through a full-scale pulse at 1 kOhm + 10 nF, both polarities | ≤ 3 V | 2.9553 V (fast anodic=0) | 2.8022 to 2.9553 | extracted core, other blocks schematic | met |
-| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0019 LSB (tt) |  | model, parameters from the extracted core | met |
+| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.8205 % (fast temp=85 vdd=3.0 vddl=1.08 sample 5) | -0.8205 to 0.6855 | extracted core, other blocks schematic | met |
+| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.211861 % (slow, 3sigma of 30 samples) | -4.1672 to 3.2119 | extracted core, other blocks schematic | met |
+| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.006738109 % (slow sample 7) | 0.0044412 to 0.0067381 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 10.57212 MOhm (fast) | 10.572 to 16.234 | extracted core, other blocks schematic | met |
+| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.007458507 % (fast) | 0.0020959 to 0.0074585 | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.0848381 % (tt) |  | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.2564952 % (slow) | 0.040438 to 0.2565 | extracted core, other blocks schematic | met |
+| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 56.96591 uA (tt) |  | extracted core, other blocks schematic | met |
+| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 65.0106 deg (fast mcode=1 ncode=1 rload=1000) | 65.011 to 70.848 | extracted core, other blocks schematic | met |
+| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 60.371 deg (fast mcode=7 ncode=1 rload=10000) | 60.371 to 108.16 | extracted core, other blocks schematic | met |
+| from enable to within 1 % of the final output current | ≤ 12 us | 8.9794 us (slow mcode=7 ncode=15) | 3.8263 to 8.9794 | extracted core, other blocks schematic | met |
+| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.0906 % (fast) | 0.0371 to 0.0906 | model, parameters from the extracted core | met |
+| self-checking sequencer bench around the model | ≤ 0 | 0 (tt) |  | logic | met |
+| unknown outputs after reset in Icarus | ≤ 0 | 0 (tt) |  | logic | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 298.52 ns (tt) |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 299.227 ns (tt) |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.337 ns (tt) |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.109 ns (tt) |  | routed sequencer | met |
+| routed sequencer, detailed-route violations | ≤ 0 | 0 (tt) |  | routed sequencer | met |
+| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8818624 V (slow) | 0.88186 to 1.0953 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.5269478 V (slow) | 0.51923 to 0.52695 | extracted core, other blocks schematic | met |
+| off high side and SD current from the swap while the electrode is above VDD, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 10 nA | 6.323198 nA (fast anodic=0) | 5.9178 to 6.3232 | extracted core, other blocks schematic | met |
+| off high side and SD current from the swap while the electrode is above VDD, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 10 nA | 6.323198 nA (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 0.53 V | 0.5249561 V (tt anodic=0) | 0.52402 to 0.52496 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 0.53 V | 0.5243638 V (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 0.1 % | 0.007587187 % (fast anodic=0) | 0.0015774 to 0.0075872 | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 0.1 % | 0.007587065 % (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF with 0.56 V left, both polarities | ≤ 200 us | 104.0895 us (slow) | 103.32 to 104.09 | extracted core, other blocks schematic | met |
+| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.5553 deg (fast mcode=7 ncode=1 rload=1000) | 64.555 to 81.553 | extracted core, other blocks schematic | met |
+| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) | 0 to 0 | extracted core, other blocks schematic | met |
+| time from the phase edge until the current stays within 1 % of its settled value, before the hold window of hold_in_phase starts at 2 us | ≤ 2 us | 0.94589 us (slow sample 4) | 0.91404 to 0.94589 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from IDLE through both polarities at the largest legal double layer and DIS with a whole phase left | ≤ 3 V | 2.8035 V (fast) |  | extracted core, other blocks schematic | met |
+| as stress_hv_vmax, slow devices at 85 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.8705 V (slow temp=85 vdd=3.6 vddl=1.32 sample 4) | 2.8519 to 2.8705 | extracted core, other blocks schematic | met |
+| as stress_hv_vmax, fast devices at 0 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.7655 V (fast temp=0 vdd=3.6 vddl=1.32 sample 5) | 2.7624 to 2.7655 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8032 V (fast) |  | extracted core, other blocks schematic | met |
+| as powerup_hv_vmax, slow devices at 85 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.8525 V (slow temp=85 vdd=3.6 vddl=1.32 sample 4) | 2.8378 to 2.8525 | extracted core, other blocks schematic | met |
+| as powerup_hv_vmax, fast devices at 0 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.7653 V (fast temp=0 vdd=3.6 vddl=1.32 sample 5) | 2.7622 to 2.7653 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD in the stress bench, the largest legal double layer (0.557 V) at 1 kOhm | ≤ 0.6 V | 0.558515 V (fast) |  | extracted core, other blocks schematic | met |
+| break before make at the swap: outgoing high side off before the incoming one turns on | ≥ 10 ns | 44.91 ns (fast temp=85 vdd=3.6) | 44.91 to 82.93 | bridge and its rails, schematic | met |
+| charge through the off high sides and SD from the swap to the end of the second phase, 1 kOhm + 10 nF, cathodic-first | ≤ 1 pC | 0.2177491 pC (fast anodic=0) | 0.2092 to 0.21775 | extracted core, other blocks schematic | met |
+| charge through the off high sides and SD from the swap to the end of the second phase, 1 kOhm + 10 nF, anodic-first | ≤ 1 pC | 0.2177491 pC (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0015 LSB (tt) |  | model, parameters from the extracted core | met |
 | largest DNL of the m-DAC in the model, n = 15, from each bit's weight measured alone | ≤ 0.5 LSB | 0 LSB (tt) |  | model, parameters from the extracted core | met |
+| worst disagreement of the real-number model with the transistors at points it was not fitted on: full scale at trim 16, 0 and 31 and with the sink at 0.3 and 1.0 V, and one full-scale phase charge into 10 kOhm + 10 nF through the bridge | ≤ 1 % | 0.1059 % (fast) | 0.0423 to 0.1059 | model, parameters from the extracted core | met |
+| watchdog trip after the last tick edge, each timing capacitor, from zero bias; above the slowest legal clock period of 1.0204 us | ≥ 1.05 us | 1.13861 us (fast temp=0 vddl=1.32 sample 3) | 1.1386 to 1.7612 | watchdog and I_ref mirror, schematic | met |
+| watchdog trip after the last tick edge, each timing capacitor, the T_trip,max of the datasheet's charge bound | ≤ 1.9 us | 1.76123 us (slow temp=85 vddl=1.08 sample 1) | 1.1386 to 1.7612 | watchdog and I_ref mirror, schematic | met |
+| watchdog trips while tick runs at the slowest legal clock period, 1.0204 us, from zero bias and settled | ≤ 0 | 0 (tt temp=0 vddl=1.08 sample 1) | 0 to 0 | watchdog and I_ref mirror, schematic | met |
+| voltage a timing capacitor starts its ramp from, against V_th | ≤ 1 % | 0.06639486 % (fast temp=85 vddl=1.08 sample 3) | 0.03749 to 0.066395 | watchdog and I_ref mirror, schematic | met |
+| clock stopped high after edge 25 of a full-scale cathodic phase, 10 kOhm + 10 nF: charge until SD closes, of 109.2 uA x (25 us + T_trip,max + 0.3 us) | ≤ 2.97 nC | 2.798008 nC (slow) | 2.7474 to 2.798 | extracted core, other blocks schematic | met |
+| clock stopped high in a full-scale cathodic phase: fault raised | ≥ 1 | 1 (tt) | 1 to 1 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage through the phase, its cut and SD closing, clock stopped high | ≤ 3 V | 2.8148 V (slow) | 2.7459 to 2.8148 | extracted core, other blocks schematic | met |
+| as cutoff_charge with the clock stopped low | ≤ 2.97 nC | 2.777587 nC (tt stop=0) |  | extracted core, other blocks schematic | met |
+| clock stopped low in a full-scale cathodic phase: fault raised | ≥ 1 | 1 (tt stop=0) |  | extracted core, other blocks schematic | met |
+| rst_n low after edge 25 of a full-scale cathodic phase, clock running: lowest electrode voltage | ≥ 0 V | 1.668299 V (tt reset=1) |  | extracted core, other blocks schematic | met |
+| rst_n low after edge 25 of a full-scale cathodic phase, clock running: largest HV terminal-pair voltage | ≤ 3 V | 2.7456 V (tt reset=1) |  | extracted core, other blocks schematic | met |
+| watchdog trips during a legal full-scale pulse, the watchdog watching tick and busy | ≤ 0 | 0 (tt wd=1) |  | extracted core, other blocks schematic | met |
+| watchdog trips before the clock stops: ARM and 25 clocks of a full-scale cathodic phase, whole channel | ≤ 0 | 0 (tt) | 0 to 0 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.651809 MOhm (fast) | 1.6518 to 3.9691 | extracted core, other blocks schematic | missed (stretch) |
+| net charge, stretch | ≤ 0.03 % | 0.007458507 % (fast) | 0.0020959 to 0.0074585 | extracted core, other blocks schematic | met (stretch) |
 
-Against the design's own aims: the supply current reads 51.4 uA at tt (aim 50 uA, not reached),
-start-up takes 2.3 to 6.9 us at every code and corner (aim 10 us), and the Z_m loop keeps 64.1
-degrees or more at tt, slow and fast (aim 60 degrees). At the crossing of fast devices with 85 C and
-3.0 V the Z_m margin is 59.1 degrees (doc/crossings.md), below the aim and above the 55-degree row.
-The two stretch rows are missed: the output resistance with the sink at 0.2 V and the 0.03 % net
-charge.
-
-The core was redrawn after that CI run (doc/failures.md, core layout), and the table has not been
-rerun as a whole on it. On the redrawn core (commit 56e2f67), `signoff run signoff/core.toml`
-passes with a copy error of −0.076 to +0.090 % at m = 1 and 7 over tt, slow and fast, with M1 and
-M2 read in their own returns and the drawn return wires at worst-case metal. The benches nearest
-the core were run once each with `signoff sim signoff/junstim.toml`, and the same commands were run
-on the core as it was before (commit 1193a60):
-
-| command | figure | redrawn core | core before |
-| --- | --- | --- | --- |
-| `fs --corner tt` (30 samples) | err_pct | −1.82 to 3.60 %, mean 0.07 %, sigma 1.14 % | −1.72 to 2.24 %, mean 0.24 %, sigma 1.04 % |
-| `rout --corner fast` | min_mohm | 8.92 MOhm | 8.92 MOhm (CI run) |
-| `stb --corner tt --at mcode=7 --at ncode=15 --at rload=10000` | pm_av, pm_zm, pm_vf | 69.3, 101.3, 80.0 deg | 69.2, 101.3, 80.0 deg |
-| `settle --corner slow` (10 samples) | dev_pct | 0.131 to 0.209 % | 0.141 to 0.193 % (CI run) |
-| `model --corner tt` | model_dnl_n, model_agreement | 0.002 LSB, 0.0069 % | 0.0019 LSB, 0.0056 % (CI run) |
-
-The untrimmed figures differ within the spread of 30 samples, because every half unit is now an
-instance of its own and draws its own mismatch. On the redrawn core the m-DAC switch fault is caught
-by LVS in that run of signoff/core.toml, and the n-DAC fault, applied to a copy, reads 0.9946 LSB in
-`model --corner tt`.
+Against the design's own aims: the supply current reads 56.97 uA at tt (aim 50 uA, not reached),
+start-up takes 3.8 to 9.0 us at every code and corner (aim 10 us), and the Z_m loop keeps 60.4
+degrees or more at tt, slow and fast (aim 60 degrees). At the crossing of fast devices with 85 C and 3.0 V the
+Z_m margin read 59.1 degrees in doc/crossings.md, recorded before the Miller capacitor grew. The
+stretch row of the output resistance with the sink at 0.2 V is missed; the 0.03 % net charge is met.
 
 ## Ports
 
@@ -211,5 +225,6 @@ every figure and the area.
 ![Full-scale pulse](doc/pulse.png)
 
 Electrode current and voltages of the full-scale pulse: bench pulse at tt with the drawn core
-extracted and every other block on its schematic, made by `make pulse` (5.2553 nC cathodic, 5.2537 nC
-anodic, net charge 0.032 % of 5.25 nC). The phase charges include the spikes at the phase edges.
+extracted and every other block on its schematic, made by `make pulse` on the design of commit
+bc3b4e9 (5.2545 nC cathodic, 5.2544 nC anodic, net charge 0.0028 % of 5.25 nC). The phase charges
+include the spikes at the phase edges.

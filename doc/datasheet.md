@@ -229,8 +229,9 @@ Bring up VDDL and the reference first. The bridge's gate rails, which keep every
 3.0 V, are biased from I_ref and charge their reservoirs in about 50 us. Then ramp VDD from 0 V to
 its final value in 100 us or more (36 mV/us at most), with the sequencer in reset, so the rails
 follow it. The
-power-up bench does exactly this, and the largest HV terminal pair from 0 us reads 2.74 to 2.89 V
-over tt, slow and fast against 3.0 V (extracted).
+power-up bench does exactly this, and the largest HV terminal pair from 0 us reads 2.803 V at fast,
+and at most 2.853 V with slow devices at 85 C and 2.765 V with fast devices at 0 C, both at VDD
+3.6 V with five mismatch samples, against 3.0 V (extracted, CI run of commit bc3b4e9).
 A faster VDD ramp, or VDD before VDDL, puts up to VDD across the HV switches for tens of
 microseconds while the rails charge: at fast the bench reads 3.54 V with a 2 us ramp, 3.28 V with
 10 us, 3.05 V with 20 us and 2.94 V with 30 us (extracted, runs while designing).
@@ -258,7 +259,7 @@ code 31, at tt).
    HS2 holds `ret` at VDD and LS1 connects `stim` to the sink.
 3. Measure the voltage across the resistor from 10 us after `phase` rises to its fall and divide
    by the resistance. The current settles within a microsecond of the edge, and the output
-   resistance of 8.9 MOhm or more makes the exact sink voltage matter by less than 0.1 %.
+   resistance of 10.5 MOhm or more makes the exact sink voltage matter by less than 0.1 %.
 4. Start from k = 0. For each bit from trim[4] down to trim[0], set the bit and measure; keep the
    bit if the current is at or below 105 uA (105·I_ref), clear it otherwise.
 5. Measure the code found and the next one up, and keep whichever lies nearer 105 uA (the lower one
@@ -271,73 +272,97 @@ own corner, temperature and supplies.
 
 | full-scale error against 105·I_ref | mean | sigma | worst | basis |
 | --- | --- | --- | --- | --- |
-| untrimmed (code 16), slow, 3.0 V, 30 mismatch samples | −0.13 % | 1.09 % | −2.14 % | extracted |
-| trimmed once at 27 C and 3.3 V, then at 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V; tt, slow and fast, 5 samples each | −0.20 % | 0.24 % | −0.72 % | extracted |
+| untrimmed (code 16), slow, 3.0 V, 30 mismatch samples | −0.48 % | 1.23 % | −2.41 % | extracted, CI run of commit bc3b4e9 |
+| trimmed once at 27 C and 3.3 V, then at 0 and 85 C, 3.0 and 3.6 V, VDDL 1.08 and 1.32 V; tt, slow and fast, 5 samples each | −0.14 % | 0.33 % | −0.82 % | extracted, CI run of commit bc3b4e9 |
 
 The trimmed error is what the one trim leaves over temperature and supplies. The step of 1 % leaves
 at most 0.5 % at trim, and the drift over temperature and supply makes up the rest.
 
 ## Characteristics
 
-Every row of the specification and the project, from the CI run of commit 205d01e (`signoff run
-signoff/junstim.toml`). "Worst" is the figure nearest its limit over every corner, sample and
-condition that the row names. The core was redrawn after that run, and the table has not been
-rerun as a whole on it. The README lists the benches that were rerun on the redrawn core.
+Every row of the specification and the project, from a run of `.ci/run` on a clean clone of
+commit bc3b4e9 (`signoff run signoff/junstim.toml`; the README names its times). "Worst" is the
+figure nearest its limit over every corner, sample and condition that the row names, and the range
+spans them all.
 
 | row | limit | worst (where) | range | basis | status |
 | --- | --- | --- | --- | --- | --- |
-| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.7231 % (slow temp=0 vdd=3.0 vddl=1.08 sample 3) | -0.7231 to 0.4715 | extracted core, other blocks schematic | met |
-| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.155 % (slow, 3sigma of 30 samples) | -3.4051 to 3.155 | extracted core, other blocks schematic | met |
-| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.19324 % (slow sample 9) | 0.14075 to 0.19324 | extracted core, other blocks schematic | met |
-| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 8.9173 MOhm (fast) | 8.9173 to 16.586 | extracted core, other blocks schematic | met |
-| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.1053 MOhm (fast) | 1.1053 to 4.0124 | extracted core, other blocks schematic | missed (stretch) |
-| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | met |
-| net charge, stretch | ≤ 0.03 % | 0.039593 % (fast) | 0.031684 to 0.039593 | extracted core, other blocks schematic | missed (stretch) |
-| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.10099 % (tt) |  | extracted core, other blocks schematic | met |
-| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.29371 % (slow) | 0.030171 to 0.29371 | extracted core, other blocks schematic | met |
-| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 51.411 uA (tt) |  | extracted core, other blocks schematic | met |
-| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.637 deg (fast mcode=1 ncode=1 rload=1000) | 64.637 to 70.807 | extracted core, other blocks schematic | met |
-| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.135 deg (fast mcode=7 ncode=1 rload=10000) | 64.135 to 107.12 | extracted core, other blocks schematic | met |
-| from enable to within 1 % of the final output current | ≤ 12 us | 6.8504 us (slow mcode=7 ncode=15) | 2.2637 to 6.8504 | extracted core, other blocks schematic | met |
-| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.1014 % (fast) | 0.0056 to 0.1014 | model, parameters from the extracted core | met |
-| self-checking sequencer bench around the model | ≤ 0 | 0 |  | logic | met |
-| unknown outputs after reset in Icarus | ≤ 0 | 0 |  | logic | met |
-| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 293.26 ns |  | routed sequencer | met |
-| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 297.11 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.361 ns |  | routed sequencer | met |
-| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.124 ns |  | routed sequencer | met |
-| routed sequencer, detailed-route violations | ≤ 0 | 0 |  | routed sequencer | met |
-| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8615 V (slow) | 0.8615 to 0.99138 | extracted core, other blocks schematic | met |
-| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52927 V (tt) | 0.52699 to 0.52927 | extracted core, other blocks schematic | met |
-| largest V_GS, V_GD, V_GB or V_DS of any HV device from IDLE through the pulse and back to IDLE | ≤ 3 V | 2.9572 V (fast) | 2.8047 to 2.9572 | extracted core, other blocks schematic | met |
-| off high side and SD current while the electrode is above VDD, 1 kOhm + 10 nF, full scale | ≤ 10 nA | 3.6708 nA (fast anodic=0) | 0.30365 to 3.6708 | extracted core, other blocks schematic | met |
-| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.52596 V (tt anodic=0) | 0.52403 to 0.52596 | extracted core, other blocks schematic | met |
-| net charge before passive discharge, 1 kOhm + 10 nF, full scale | ≤ 0.1 % | 0.036765 % (fast anodic=1) | 0.032422 to 0.036765 | extracted core, other blocks schematic | met |
-| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF, both polarities | ≤ 200 us | 104.18 us (slow) | 102.84 to 104.18 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage in DIS with 0.5 V left on the double layer | ≤ 3 V | 2.9462 V (fast) | 2.7931 to 2.9462 | extracted core, other blocks schematic | met |
-| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 66.446 deg (tt mcode=7 ncode=1 rload=10000) | 66.446 to 81.749 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage with en low and through start-up, codes 1 to 105 | ≤ 3 V | 2.8913 V (fast mcode=1 ncode=1) | 2.7527 to 2.8913 | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8909 V (fast) | 2.7411 to 2.8909 | extracted core, other blocks schematic | met |
-| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) |  | extracted core, other blocks schematic | met |
-| largest HV terminal-pair voltage through a full-scale pulse at 1 kOhm + 10 nF, both polarities | ≤ 3 V | 2.9553 V (fast anodic=0) | 2.8022 to 2.9553 | extracted core, other blocks schematic | met |
-| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0019 LSB (tt) |  | model, parameters from the extracted core | met |
+| full-scale error against 105 I_ref after one trim at 27 C and 3.3 V, every corner, temperature and supply | ≥ -4, ≤ 4 % | -0.8205 % (fast temp=85 vdd=3.0 vddl=1.08 sample 5) | -0.8205 to 0.6855 | extracted core, other blocks schematic | met |
+| untrimmed full-scale 3-sigma mismatch error at the slow corner and 3.0 V | ≤ 12 % | 3.211861 % (slow, 3sigma of 30 samples) | -4.1672 to 3.2119 | extracted core, other blocks schematic | met |
+| full scale into 10 kOhm + 10 nF for 50 us, largest deviation from the settled current, every mismatch sample | ≤ 1 % | 0.006738109 % (slow sample 7) | 0.0044412 to 0.0067381 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.3 V to 2.5 V | ≥ 4 MOhm | 10.57212 MOhm (fast) | 10.572 to 16.234 | extracted core, other blocks schematic | met |
+| net charge after one full-scale pulse into 10 kOhm + 10 nF (50/10/50 us) before passive discharge, of 5.25 nC | ≤ 0.1 % | 0.007458507 % (fast) | 0.0020959 to 0.0074585 | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, typical alone | ≤ 2 % | 0.0848381 % (tt) |  | extracted core, other blocks schematic | met |
+| worst phase charge of a full-scale pulse against 5.25 nC, whole channel with its sequencer, every corner | ≤ 4 % | 0.2564952 % (slow) | 0.040438 to 0.2565 | extracted core, other blocks schematic | met |
+| current from both rails excluding the delivered stimulus, full scale | ≤ 60 uA | 56.96591 uA (tt) |  | extracted core, other blocks schematic | met |
+| loop of amplifier A_v and the regulating device, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 65.0106 deg (fast mcode=1 ncode=1 rload=1000) | 65.011 to 70.848 | extracted core, other blocks schematic | met |
+| error-current loop, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 60.371 deg (fast mcode=7 ncode=1 rload=10000) | 60.371 to 108.16 | extracted core, other blocks schematic | met |
+| from enable to within 1 % of the final output current | ≤ 12 us | 8.9794 us (slow mcode=7 ncode=15) | 3.8263 to 8.9794 | extracted core, other blocks schematic | met |
+| full-scale current of the real-number model against the transistors | ≤ 1 % | 0.0906 % (fast) | 0.0371 to 0.0906 | model, parameters from the extracted core | met |
+| self-checking sequencer bench around the model | ≤ 0 | 0 (tt) |  | logic | met |
+| unknown outputs after reset in Icarus | ≤ 0 | 0 (tt) |  | logic | met |
+| setup slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 298.52 ns (tt) |  | routed sequencer | met |
+| setup slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 299.227 ns (tt) |  | routed sequencer | met |
+| hold slack, routed sequencer, slow corner, 5 % derate | ≥ 0 ns | 0.337 ns (tt) |  | routed sequencer | met |
+| hold slack, routed sequencer, fast corner, 5 % derate | ≥ 0 ns | 0.109 ns (tt) |  | routed sequencer | met |
+| routed sequencer, detailed-route violations | ≤ 0 | 0 (tt) |  | routed sequencer | met |
+| lowest electrode voltage during a full-scale pulse, no node below ground | ≥ 0 V | 0.8818624 V (slow) | 0.88186 to 1.0953 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 10 kOhm + 10 nF, full scale | ≤ 0.53 V | 0.5269478 V (slow) | 0.51923 to 0.52695 | extracted core, other blocks schematic | met |
+| off high side and SD current from the swap while the electrode is above VDD, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 10 nA | 6.323198 nA (fast anodic=0) | 5.9178 to 6.3232 | extracted core, other blocks schematic | met |
+| off high side and SD current from the swap while the electrode is above VDD, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 10 nA | 6.323198 nA (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 0.53 V | 0.5249561 V (tt anodic=0) | 0.52402 to 0.52496 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 0.53 V | 0.5243638 V (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale, cathodic-first | ≤ 0.1 % | 0.007587187 % (fast anodic=0) | 0.0015774 to 0.0075872 | extracted core, other blocks schematic | met |
+| net charge before passive discharge, 1 kOhm + 10 nF, full scale, anodic-first | ≤ 0.1 % | 0.007587065 % (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| time constant of passive discharge through SD in DIS, 10 kOhm + 10 nF with 0.56 V left, both polarities | ≤ 200 us | 104.0895 us (slow) | 103.32 to 104.09 | extracted core, other blocks schematic | met |
+| loop of the current-path supply regulator, 1 and 10 kOhm, codes 1 to 105 | ≥ 55 deg | 64.5553 deg (fast mcode=7 ncode=1 rload=1000) | 64.555 to 81.553 | extracted core, other blocks schematic | met |
+| control case: with the plain 10 nF and no DC path the operating-point check must fail | ≤ 0 | 0 (tt dlpath=0) | 0 to 0 | extracted core, other blocks schematic | met |
+| time from the phase edge until the current stays within 1 % of its settled value, before the hold window of hold_in_phase starts at 2 us | ≤ 2 us | 0.94589 us (slow sample 4) | 0.91404 to 0.94589 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from IDLE through both polarities at the largest legal double layer and DIS with a whole phase left | ≤ 3 V | 2.8035 V (fast) |  | extracted core, other blocks schematic | met |
+| as stress_hv_vmax, slow devices at 85 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.8705 V (slow temp=85 vdd=3.6 vddl=1.32 sample 4) | 2.8519 to 2.8705 | extracted core, other blocks schematic | met |
+| as stress_hv_vmax, fast devices at 0 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.7655 V (fast temp=0 vdd=3.6 vddl=1.32 sample 5) | 2.7624 to 2.7655 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage from 0 us, VDDL first, then VDD from 0 V over 100 us, channel idle | ≤ 3 V | 2.8032 V (fast) |  | extracted core, other blocks schematic | met |
+| as powerup_hv_vmax, slow devices at 85 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.8525 V (slow temp=85 vdd=3.6 vddl=1.32 sample 4) | 2.8378 to 2.8525 | extracted core, other blocks schematic | met |
+| as powerup_hv_vmax, fast devices at 0 C, VDD 3.6 V, VDDL 1.32 V, every mismatch sample | ≤ 3 V | 2.7653 V (fast temp=0 vdd=3.6 vddl=1.32 sample 5) | 2.7622 to 2.7653 | extracted core, other blocks schematic | met |
+| peak electrode voltage above VDD in the stress bench, the largest legal double layer (0.557 V) at 1 kOhm | ≤ 0.6 V | 0.558515 V (fast) |  | extracted core, other blocks schematic | met |
+| break before make at the swap: outgoing high side off before the incoming one turns on | ≥ 10 ns | 44.91 ns (fast temp=85 vdd=3.6) | 44.91 to 82.93 | bridge and its rails, schematic | met |
+| charge through the off high sides and SD from the swap to the end of the second phase, 1 kOhm + 10 nF, cathodic-first | ≤ 1 pC | 0.2177491 pC (fast anodic=0) | 0.2092 to 0.21775 | extracted core, other blocks schematic | met |
+| charge through the off high sides and SD from the swap to the end of the second phase, 1 kOhm + 10 nF, anodic-first | ≤ 1 pC | 0.2177491 pC (fast anodic=1) |  | extracted core, other blocks schematic | met |
+| largest DNL of the n-DAC in the model, m = 7, from each bit's weight measured alone | ≤ 0.5 LSB | 0.0015 LSB (tt) |  | model, parameters from the extracted core | met |
 | largest DNL of the m-DAC in the model, n = 15, from each bit's weight measured alone | ≤ 0.5 LSB | 0 LSB (tt) |  | model, parameters from the extracted core | met |
+| worst disagreement of the real-number model with the transistors at points it was not fitted on: full scale at trim 16, 0 and 31 and with the sink at 0.3 and 1.0 V, and one full-scale phase charge into 10 kOhm + 10 nF through the bridge | ≤ 1 % | 0.1059 % (fast) | 0.0423 to 0.1059 | model, parameters from the extracted core | met |
+| watchdog trip after the last tick edge, each timing capacitor, from zero bias; above the slowest legal clock period of 1.0204 us | ≥ 1.05 us | 1.13861 us (fast temp=0 vddl=1.32 sample 3) | 1.1386 to 1.7612 | watchdog and I_ref mirror, schematic | met |
+| watchdog trip after the last tick edge, each timing capacitor, the T_trip,max of the datasheet's charge bound | ≤ 1.9 us | 1.76123 us (slow temp=85 vddl=1.08 sample 1) | 1.1386 to 1.7612 | watchdog and I_ref mirror, schematic | met |
+| watchdog trips while tick runs at the slowest legal clock period, 1.0204 us, from zero bias and settled | ≤ 0 | 0 (tt temp=0 vddl=1.08 sample 1) | 0 to 0 | watchdog and I_ref mirror, schematic | met |
+| voltage a timing capacitor starts its ramp from, against V_th | ≤ 1 % | 0.06639486 % (fast temp=85 vddl=1.08 sample 3) | 0.03749 to 0.066395 | watchdog and I_ref mirror, schematic | met |
+| clock stopped high after edge 25 of a full-scale cathodic phase, 10 kOhm + 10 nF: charge until SD closes, of 109.2 uA x (25 us + T_trip,max + 0.3 us) | ≤ 2.97 nC | 2.798008 nC (slow) | 2.7474 to 2.798 | extracted core, other blocks schematic | met |
+| clock stopped high in a full-scale cathodic phase: fault raised | ≥ 1 | 1 (tt) | 1 to 1 | extracted core, other blocks schematic | met |
+| largest HV terminal-pair voltage through the phase, its cut and SD closing, clock stopped high | ≤ 3 V | 2.8148 V (slow) | 2.7459 to 2.8148 | extracted core, other blocks schematic | met |
+| as cutoff_charge with the clock stopped low | ≤ 2.97 nC | 2.777587 nC (tt stop=0) |  | extracted core, other blocks schematic | met |
+| clock stopped low in a full-scale cathodic phase: fault raised | ≥ 1 | 1 (tt stop=0) |  | extracted core, other blocks schematic | met |
+| rst_n low after edge 25 of a full-scale cathodic phase, clock running: lowest electrode voltage | ≥ 0 V | 1.668299 V (tt reset=1) |  | extracted core, other blocks schematic | met |
+| rst_n low after edge 25 of a full-scale cathodic phase, clock running: largest HV terminal-pair voltage | ≤ 3 V | 2.7456 V (tt reset=1) |  | extracted core, other blocks schematic | met |
+| watchdog trips during a legal full-scale pulse, the watchdog watching tick and busy | ≤ 0 | 0 (tt wd=1) |  | extracted core, other blocks schematic | met |
+| watchdog trips before the clock stops: ARM and 25 clocks of a full-scale cathodic phase, whole channel | ≤ 0 | 0 (tt) | 0 to 0 | extracted core, other blocks schematic | met |
+| full scale, sink node from 0.2 V to 2.5 V | ≥ 4 MOhm | 1.651809 MOhm (fast) | 1.6518 to 3.9691 | extracted core, other blocks schematic | missed (stretch) |
+| net charge, stretch | ≤ 0.03 % | 0.007458507 % (fast) | 0.0020959 to 0.0074585 | extracted core, other blocks schematic | met (stretch) |
 
 ### Charge at the lowest code and at full scale
 
 A fixed charge at each switch edge weighs most at the lowest code. The pulse bench runs the whole
 channel with its sequencer into 10 kOhm + 10 nF, 50/10/50/20 us, and measures both phase charges and
 the charge left on the double layer before SD closes (extracted, tt). The full-scale line is the CI
-run; the lowest code is `make lowcode`, the same bench with m = n = 1, which CI leaves out for time.
+run of commit bc3b4e9; the lowest code is `make lowcode` on the same design, the same bench with
+m = n = 1, which CI leaves out for time.
 
 | code | cathodic | anodic | worst phase error | net charge |
 | --- | --- | --- | --- | --- |
-| m = n = 1 (50 pC) | 50.50 pC | 50.00 pC | 1.01 % | 0.54 pC (1.08 % of a phase) |
-| m = 7, n = 15 (5.25 nC) | 5.2553 nC | 5.2537 nC | 0.10 % | 1.66 pC (0.032 % of a phase) |
+| m = n = 1 (50 pC) | 50.66 pC | 50.47 pC | 1.33 % | 0.24 pC (0.47 % of a phase) |
+| m = 7, n = 15 (5.25 nC) | 5.2545 nC | 5.2544 nC | 0.08 % | 0.15 pC (0.0028 % of a phase) |
 
-The net charge grows only threefold while the current grows 105-fold, so most of it is a charge of
-the switch edges that the first phase collects, not a gain error. At the lowest code it is about
-1 % of a phase; both stay well inside the 5.25 pC that the specification allows at full scale.
+At both codes the net charge stays under 0.25 pC, far inside the 5.25 pC that the specification
+allows at full scale. At the lowest code it is about half a percent of a phase, a charge of the
+switch edges that the first phase collects; at full scale the phases' settled currents match.
 
 ### Linearity
 
@@ -393,29 +418,28 @@ datasheet's order and run IDLE, ARM and the phase with the sequencer's timing fr
 through 1 kOhm, and the charge is taken from one clock before the phase to the middle of the
 interphase, as in the pulse bench. The model runs the same schedule. The table gives the
 disagreement of the model in percent of the transistors' value, from `signoff sim
-signoff/junstim.toml model --corner CORNER` with the code of commit 09575af (extracted core, other
-blocks on their schematics). Row model_agreement holds the first line to 1 %, and row
+signoff/junstim.toml model --corner CORNER` as `.ci/run` ran it at commit bc3b4e9 (extracted core,
+other blocks on their schematics). Row model_agreement holds the first line to 1 %, and row
 model_agreement_law holds the worst line to 1 %.
 
 | compared point | tt | slow | fast |
 | --- | --- | --- | --- |
-| full scale, trim 16, sink at 1.5 V | 0.047 % | 0.039 % | 0.097 % |
-| full scale, trim 0 | 0.048 % | 0.040 % | 0.095 % |
-| full scale, trim 31 | 0.048 % | 0.041 % | 0.097 % |
-| full scale, sink at 0.3 V | 0.051 % | 0.045 % | 0.098 % |
-| full scale, sink at 1.0 V | 0.045 % | 0.038 % | 0.101 % |
-| phase charge into 10 kOhm + 10 nF | 0.061 % | 0.062 % | 0.080 % |
-| worst (row model_agreement_law) | 0.061 % | 0.062 % | 0.101 % |
+| full scale, trim 16, sink at 1.5 V | 0.049 % | 0.037 % | 0.091 % |
+| full scale, trim 0 | 0.050 % | 0.038 % | 0.089 % |
+| full scale, trim 31 | 0.050 % | 0.038 % | 0.090 % |
+| full scale, sink at 0.3 V | 0.052 % | 0.042 % | 0.094 % |
+| full scale, sink at 1.0 V | 0.047 % | 0.035 % | 0.094 % |
+| phase charge into 10 kOhm + 10 nF | 0.040 % | 0.033 % | 0.106 % |
+| worst (row model_agreement_law) | 0.052 % | 0.042 % | 0.106 % |
 
-The transistors deliver 5.2551 nC in that phase at tt (the pulse bench reads 5.2553 nC), 5.2356 nC
-at slow and 5.2505 nC at fast. The bench measures these switch resistances and the model uses
-them:
+The transistors deliver 5.2557 nC in that phase at tt, 5.2371 nC at slow and 5.2504 nC at fast.
+The bench measures these switch resistances and the model uses them:
 
 | switch | tt | slow | fast |
 | --- | --- | --- | --- |
-| high side (HS2, two PMOS in series) | 121 Ohm | 161 Ohm | 109 Ohm |
-| low side (LS1), source at 1.5 V | 96 Ohm | 127 Ohm | 67 Ohm |
-| SD | 304 Ohm | 399 Ohm | 273 Ohm |
+| high side (HS2, two PMOS in series) | 125 Ohm | 159 Ohm | 122 Ohm |
+| low side (LS1), source at 1.5 V | 146 Ohm | 134 Ohm | 180 Ohm |
+| SD | 313 Ohm | 394 Ohm | 307 Ohm |
 
 The high side's gate settles slowly in its on state, so a high side that has been on only since
 a fast power-up reads about 10 % more. The bench prints each compared point as a figure
@@ -428,12 +452,12 @@ of CPU a corner, and up to 200 s on a machine running more simulations than it h
 | --- | --- | --- | --- | --- |
 | current-copy core (n-DAC and m-DAC arrays, M3, A_v) | 5,595 um² | 400 um² | 35,247 um² (240 um × 147 um) | drawn, DRC and LVS clean |
 | I_ref mirror, trim and bias copies | 2,062 um² | 0 | about 10,300 um² | estimate |
-| error-current amplifier Z_m | 106 um² | 4,335 um² | about 4,900 um² | estimate |
+| error-current amplifier Z_m | 106 um² | 5,167 um² | about 5,700 um² | estimate |
 | output guard and keeper | 104 um² | 100 um² | about 600 um² | estimate |
 | current-path supply regulator and its reference | 219 um² | 14,800 um² | about 15,900 um² | estimate |
 | H-bridge, level shifters and gate rails | 992 um² | 21,769 um² | about 26,700 um² | estimate |
 | clock watchdog | 839 um² | 2,104 um² | about 6,300 um² | estimate |
-| analog total | | | about 100,000 um² | |
+| analog total | | | about 101,000 um² | |
 | sequencer | | | 101,600 um² die (319 um × 319 um), 29,988 um² of cells | routed |
 
 The analog blocks other than the core are not drawn. Their gate area (W·L of every MOS device) and
@@ -460,7 +484,7 @@ Electrode current and voltages of the full-scale pulse at tt, 10 kOhm + 10 nF, m
 
 ## Known limitations
 
-- The supply current reads SUPPLY uA at tt against a design aim of 50 uA (the limit is 60 uA): the
+- The supply current reads 56.97 uA at tt against a design aim of 50 uA (the limit is 60 uA): the
   gate rails' feed, the regulator's reference and the watchdog add to the plan's budget.
 - The sink-side low switch works as a cascode while its electrode is above VDD, and at 1 kOhm its
   impact ionization passes about 0.1 to 0.2 pC from the electrode to the substrate in the second

@@ -487,6 +487,29 @@ simulations at the corner named.
    gates keep a setup requirement. The script withholds its figures on either finding, and a
    planted SPEF with one net removed made it exit with "figures withheld".
 
+## Lesser items of the review of the signed-off channel
+
+1. The bridge block benches read HV pairs that no row judged. Fix: their readers are dropped; the
+   stress, power-up and cutoff benches read every HV pair of the channel.
+2. The 10 kOhm pulse rows ran cathodic-first only. `make polarity` (doc/polarity.md) runs the pulse
+   and excursion benches in both polarities at tt, slow and fast: the figures differ by 0.042 % at
+   most. The pulse rows stay cathodic-first, and the excursion rows run both polarities at fast.
+3. The hold window of hold_in_phase starts 2 us after the phase edge with no reason given. The
+   settle bench now prints the time from the edge until the current stays within 1 %: 0.91 to
+   0.95 us at slow over its 10 samples (row settle_entry, at most 2 us).
+4. XPY's n-well sat on vgh while vref, its source in idle, rests on vf, up to 0.1 V higher. Read
+   from the netlist; no run was made to show a current. Fix: the n-well is on vf.
+5. No transistor bench asserted reset in mid-phase. The cutoff bench with reset = 1 pulls rst_n low
+   after edge 25 of a full-scale phase with the clock running: at tt the current is below 1 uA
+   35 ns later, the low side opens 202 ns later, no electrode goes below 1.668 V and the largest
+   HV pair is 2.746 V (rows reset_cut_v_min and reset_cut_hv_vmax).
+6. Since starts wait for the running charge to clear, the random section of the logic bench
+   accepted 26 of its 400 starts. Fix: seven starts in eight wait for the running charge to clear,
+   so 309 of 400 are accepted and the rest test the refusal.
+7. The flow's annotation and endpoint reports were printed but not enforced, and the n-DAC's dummy
+   count and the dummy rows' spacing differed from the drawing: see the phase limit (item 7) and
+   the core layout (item 3).
+
 ## CI time (every bench)
 
 1. The last CI run took 2956 s of wall time, against the 30 minutes it must keep on 8 cores, and
@@ -533,3 +556,7 @@ simulations at the corner named.
      the operating point again by gmin stepping, which costs more than the sweep; noopiter changed
      nothing.
    - A 200 ns step in the watchdog bench took 11.3 s against 11.6 s.
+4. With these, `make signoff` at commit d329c87 (the excursion rows then in both polarities at
+   every corner) took 1478 s and 2.41 CPU hours in the working copy, and `.ci/run` on a clean
+   clone of commit bc3b4e9 took 1315 s of wall time and 2.12 hours of CPU time (126 min 9 s user,
+   1 min 13 s system), green.
