@@ -351,18 +351,24 @@ spans them all.
 
 A fixed charge at each switch edge weighs most at the lowest code. The pulse bench runs the whole
 channel with its sequencer into 10 kOhm + 10 nF, 50/10/50/20 us, and measures both phase charges and
-the charge left on the double layer before SD closes (extracted, tt). The full-scale line is the CI
-run of commit bc3b4e9; the lowest code is `make lowcode` on the same design, the same bench with
-m = n = 1, which CI leaves out for time.
+the charge left on the double layer before SD closes (extracted). The full-scale line is the CI
+run of commit bc3b4e9; the lowest code is `make lowcode` (tt) on the same design, the same bench
+with m = n = 1, and the same command at slow and fast (`signoff sim signoff/junstim.toml pulse
+--corner CORNER --at mcode=1 --at ncode=1 --at wd=0`), which CI leaves out for time. At full scale
+the CI rows read 0.11 pC at slow and 0.39 pC at fast.
 
-| code | cathodic | anodic | worst phase error | net charge |
-| --- | --- | --- | --- | --- |
-| m = n = 1 (50 pC) | 50.66 pC | 50.47 pC | 1.33 % | 0.24 pC (0.47 % of a phase) |
-| m = 7, n = 15 (5.25 nC) | 5.2545 nC | 5.2544 nC | 0.08 % | 0.15 pC (0.0028 % of a phase) |
+| code | corner | cathodic | anodic | worst phase error | net charge |
+| --- | --- | --- | --- | --- | --- |
+| m = n = 1 (50 pC) | tt | 50.66 pC | 50.47 pC | 1.33 % | 0.24 pC (0.47 % of a phase) |
+| m = n = 1 (50 pC) | slow | 50.43 pC | 50.26 pC | 0.86 % | 0.22 pC (0.43 % of a phase) |
+| m = n = 1 (50 pC) | fast | 51.84 pC | 51.41 pC | 3.69 % | 0.48 pC (0.96 % of a phase) |
+| m = 7, n = 15 (5.25 nC) | tt | 5.2545 nC | 5.2544 nC | 0.08 % | 0.15 pC (0.0028 % of a phase) |
 
-At both codes the net charge stays under 0.25 pC, far inside the 5.25 pC that the specification
-allows at full scale. At the lowest code it is about half a percent of a phase, a charge of the
-switch edges that the first phase collects; at full scale the phases' settled currents match.
+At both codes and every corner the net charge stays under 0.5 pC, inside the 1 pC per pulse that
+the design holds and far inside the 5.25 pC that the specification allows at full scale. At the
+lowest code it is about half a percent of a phase at tt and slow and 1 % at fast, a charge of the
+switch edges that the first phase collects. The lowest code's phase error at fast is the untrimmed
+gain at code 1 (the leakage of the switched-off units adds to one unit's current there).
 
 ### Linearity
 
