@@ -120,16 +120,20 @@ module sequencer (
     // every clock. A bit flip in either, or in the width, breaks the sum and is taken as a
     // fault at the next edge, so a corrupted count can never stretch a phase. Comparing
     // remaining with the width alone would miss a flip that stays below the width.
-    always_comb begin
-        case (state)
-            ARM:     width_limit = 8'(ARM_CLOCKS - 1);
-            FIRST:   width_limit = t_first_reg - 8'd1;
-            IP:      width_limit = t_ip_reg == 8'd0 ? 8'd0 : t_ip_reg - 8'd1;
-            SECOND:  width_limit = t_second_reg - 8'd1;
-            DIS:     width_limit = t_dis_reg - 8'd1;
-            default: width_limit = 8'd0;
+    // Width less one of a state, the count that remaining starts from when the state begins
+    function automatic logic [7:0] width_less_one(state_t s, logic [7:0] first, logic [7:0] ip,
+                                                  logic [7:0] second, logic [7:0] dis);
+        case (s)
+            ARM:     return 8'(ARM_CLOCKS - 1);
+            FIRST:   return first - 8'd1;
+            IP:      return ip == 8'd0 ? 8'd0 : ip - 8'd1;
+            SECOND:  return second - 8'd1;
+            DIS:     return dis - 8'd1;
+            default: return 8'd0;
         endcase
-    end
+    endfunction
+
+    assign width_limit = width_less_one(state, t_first_reg, t_ip_reg, t_second_reg, t_dis_reg);
 
     assign count_error = {1'b0, remaining} + {1'b0, elapsed} != {1'b0, width_limit};
 
@@ -158,14 +162,8 @@ module sequencer (
 
         remaining_next = remaining - 8'd1;
         if (state_next != state) begin
-            case (state_next)
-                ARM:     remaining_next = 8'(ARM_CLOCKS - 1);
-                FIRST:   remaining_next = t_first_reg - 8'd1;
-                IP:      remaining_next = t_ip_reg == 8'd0 ? 8'd0 : t_ip_reg - 8'd1;
-                SECOND:  remaining_next = t_second_reg - 8'd1;
-                DIS:     remaining_next = t_dis_reg - 8'd1;
-                default: remaining_next = 8'd0;
-            endcase
+            remaining_next = width_less_one(state_next, t_first_reg, t_ip_reg, t_second_reg,
+                                            t_dis_reg);
         end else if (state == IDLE || state == FAULT) begin
             remaining_next = 8'd0;
         end
