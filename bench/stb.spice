@@ -92,9 +92,9 @@ end
 print op_ok
 
 if op_ok > 0
-  * Drive each probe in turn by its AC magnitudes alone. Without a reset every analysis starts its
-  * operating point from the one above, which Newton reaches in a few steps. Every loop has
-  * over 40 dB of gain at 1 kHz, so the sweeps start there.
+  * Drive each probe in turn by its AC magnitudes alone. Each ac analysis solves its operating
+  * point again, by gmin stepping here, which takes longer than its sweep (doc/failures.md, CI
+  * time). Every loop has over 40 dB of gain at 1 kHz, so the sweeps start there.
   foreach loop pa pz pv
     alter v$loop acmag=1
     ac dec 20 1k 1g

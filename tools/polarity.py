@@ -18,6 +18,11 @@ BENCHES = {
 EXTRA_AT = {"pulse": ["--at", "wd=0"], "excursion": []}
 
 
+def out_folder(bench, corner):
+    """Where make polarity runs one bench at one corner."""
+    return ROOT / "build" / "polarity" / f"{bench}_{corner}"
+
+
 def figures(folder, names):
     """The named figures that one run printed; fail if one is missing."""
     try:
@@ -58,7 +63,7 @@ def main(argv):
         jobs = []
         for bench in BENCHES:
             for corner in CORNERS:
-                out = ROOT / "build" / "polarity" / f"{bench}_{corner}"
+                out = out_folder(bench, corner)
                 print(f"running {bench} at {corner} in both polarities", flush=True)
                 jobs.append(subprocess.Popen(
                     ["signoff", "sim", "signoff/junstim.toml", bench, "--corner", corner,
@@ -72,7 +77,7 @@ def main(argv):
                   "| corner | figure | cathodic-first | anodic-first | difference (%) |",
                   "|---|---|---|---|---|"]
         for corner in CORNERS:
-            out = ROOT / "build" / "polarity" / f"{bench}_{corner}"
+            out = out_folder(bench, corner)
             try:
                 runs = [figures(run_folder(out, bench, corner, anodic), names) for anodic in (0, 1)]
             except trim.MeasurementError as error:

@@ -8,7 +8,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "junstim.toml"
-LIMITS = ROOT / "signoff" / "junstim.limits.toml"
 
 # "VALUE UNIT (LIMITS) at WHERE; N values from LOW to HIGH, K outside"
 ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^(]+?))? \((?P<limits>[^)]*)\) at "
